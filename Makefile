@@ -1,0 +1,43 @@
+# budlna build and checks
+
+IVERILOG ?= iverilog
+SIGNOFF ?= signoff
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+.PHONY: all cosim top test signoff pending clean
+
+all: cosim
+
+# Build the co-simulated sequencer
+cosim: build/sequencer.vvp
+
+build/sequencer.vvp: $(RTL)
+	mkdir -p build
+	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
+
+# Run the whole circuit at the typical corner
+top: cosim
+	$(SIGNOFF) sim signoff/budlna.toml top --corner typical
+
+# Run every check of every configuration
+test: cosim
+	bash tests/run
+	$(MAKE) --no-print-directory signoff
+
+signoff: cosim
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+# Print what is not met or not built yet
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

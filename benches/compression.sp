@@ -1,0 +1,97 @@
+budlna input P1dB at 7 GHz, stepped power
+
+.include ../circuits/budlna.sp
+.include bench_balun.sp
+
+.param fin=7g steps=21 first=-34 dwell=3n
+
+* supply and pins
+vsup sup 0 {vdd}
+rsup sup vdd 0.5
+ren en vdd 1k
+rstart start 0 1k
+rrst rst_n 0 1k
+rclk clk 0 1k
+vvth vthsrc 0 {vdd-0.1}
+rvth vthsrc vth 1k
+
+* tone source, 1 dB a step from -34 dBm of available power
+* venv holds the peak EMF sqrt(8 R P) of each step, with 20 ps edges
+venv env 0 pwl(0 {sqrt(8*50*1e-3*pow(10,first/10))}
++ {1*dwell} {sqrt(8*50*1e-3*pow(10,(first+0)/10))} {1*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+1)/10))}
++ {2*dwell} {sqrt(8*50*1e-3*pow(10,(first+1)/10))} {2*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+2)/10))}
++ {3*dwell} {sqrt(8*50*1e-3*pow(10,(first+2)/10))} {3*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+3)/10))}
++ {4*dwell} {sqrt(8*50*1e-3*pow(10,(first+3)/10))} {4*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+4)/10))}
++ {5*dwell} {sqrt(8*50*1e-3*pow(10,(first+4)/10))} {5*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+5)/10))}
++ {6*dwell} {sqrt(8*50*1e-3*pow(10,(first+5)/10))} {6*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+6)/10))}
++ {7*dwell} {sqrt(8*50*1e-3*pow(10,(first+6)/10))} {7*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+7)/10))}
++ {8*dwell} {sqrt(8*50*1e-3*pow(10,(first+7)/10))} {8*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+8)/10))}
++ {9*dwell} {sqrt(8*50*1e-3*pow(10,(first+8)/10))} {9*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+9)/10))}
++ {10*dwell} {sqrt(8*50*1e-3*pow(10,(first+9)/10))} {10*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+10)/10))}
++ {11*dwell} {sqrt(8*50*1e-3*pow(10,(first+10)/10))} {11*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+11)/10))}
++ {12*dwell} {sqrt(8*50*1e-3*pow(10,(first+11)/10))} {12*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+12)/10))}
++ {13*dwell} {sqrt(8*50*1e-3*pow(10,(first+12)/10))} {13*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+13)/10))}
++ {14*dwell} {sqrt(8*50*1e-3*pow(10,(first+13)/10))} {14*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+14)/10))}
++ {15*dwell} {sqrt(8*50*1e-3*pow(10,(first+14)/10))} {15*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+15)/10))}
++ {16*dwell} {sqrt(8*50*1e-3*pow(10,(first+15)/10))} {16*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+16)/10))}
++ {17*dwell} {sqrt(8*50*1e-3*pow(10,(first+16)/10))} {17*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+17)/10))}
++ {18*dwell} {sqrt(8*50*1e-3*pow(10,(first+17)/10))} {18*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+18)/10))}
++ {19*dwell} {sqrt(8*50*1e-3*pow(10,(first+18)/10))} {19*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+19)/10))}
++ {20*dwell} {sqrt(8*50*1e-3*pow(10,(first+19)/10))} {20*dwell+20p} {sqrt(8*50*1e-3*pow(10,(first+20)/10))})
+bsrc s0 0 v=v(env)*sin(2*3.14159265*fin*time)
+rsrc s0 s1 50
+
+* device and load
+xbi s1 0 inp inn bench_balun ratio=1
+xdut inp inn outp outn en start rst_n clk vth pass done count0 count1 count2 count3 count4 count5 vdd 0 budlna
+xbo o2 0 outp outn bench_balun ratio=1.414
+rload o2 0 50
+
+* fundamental of the load voltage, in phase and quadrature
+bmixc mc 0 v=v(o2)*cos(2*3.14159265*fin*time)
+bmixs ms 0 v=v(o2)*sin(2*3.14159265*fin*time)
+
+.option method=gear reltol=1e-4
+.tran 2p 63n 0 2p
+
+.control
+run
+let steps=21
+let first=-34
+let dwell=3n
+
+* gain of each step over its last 2 ns (14 periods)
+let gain=vector(steps)
+let k=0
+while k < steps
+  let t1=(k+1)*dwell-2n
+  let t2=(k+1)*dwell
+  meas tran ic integ v(mc) from=$&t1 to=$&t2
+  meas tran is integ v(ms) from=$&t1 to=$&t2
+  let amp=2*sqrt(ic^2+is^2)/2n
+  let gain[k]=10*log10(amp^2/2/50/1e-3)-(first+k)
+  let k=k+1
+end
+print gain
+
+* first step 1 dB below the small-signal gain, interpolated
+let target=gain[0]-1
+let p1db=first+steps
+let k=1
+while k < steps
+  if gain[k] < target
+    let p1db=first+k-1+(gain[k-1]-target)/(gain[k-1]-gain[k])
+    break
+  end
+  let k=k+1
+end
+
+* refer the source power to the device input
+source $ROOT/benches/balun_loss.cir
+ac lin 1 7g 7g
+let balun_in_db=10*log10(0.25/mag(v(c2p)-v(c2n))^2)
+let p1db_in_dbm=tran1.p1db-balun_in_db
+let gain_ss_db=tran1.gain[0]
+print p1db_in_dbm gain_ss_db balun_in_db
+.endc
+.end

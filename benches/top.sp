@@ -1,0 +1,78 @@
+budlna whole circuit from power-up, gain and built-in test
+
+.include ../circuits/budlna.sp
+.include bench_balun.sp
+
+.param fin=7g pin=-25
+
+* supply ramp from zero
+vsup sup 0 pwl(0 0 50n {vdd})
+rsup sup vdd 0.5
+
+* pins: en low throughout, reset released at 150 ns, start at 250 ns
+ren en 0 1k
+vrst rstsrc 0 pwl(0 0 150n 0 150.1n {vdd})
+rrst rstsrc rst_n 1k
+vstart startsrc 0 pwl(0 0 250n 0 250.1n {vdd} 270n {vdd} 270.1n 0)
+rstart startsrc start 1k
+vvth vthsrc 0 pwl(0 0 50n {vdd-0.1})
+rvth vthsrc vth 1k
+
+* bench clock, 100 MHz with 100 ps edges
+vclk clksrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rclk clksrc clk 50
+
+* -25 dBm tone from 50 Ohm
+vsrc s0 0 dc 0 sin(0 {sqrt(8*50*1e-3*pow(10,pin/10))} {fin})
+rsrc s0 s1 50
+
+* device and load
+xbi s1 0 inp inn bench_balun ratio=1
+xdut inp inn outp outn en start rst_n clk vth pass done count0 count1 count2 count3 count4 count5 vdd 0 budlna
+xbo o2 0 outp outn bench_balun ratio=1.414
+rload o2 0 50
+
+* fundamental of the load voltage, in phase and quadrature
+bmixc mc 0 v=v(o2)*cos(2*3.14159265*fin*time)
+bmixs ms 0 v=v(o2)*sin(2*3.14159265*fin*time)
+
+.option method=gear reltol=1e-4
+.save v(o2) v(mc) v(ms) v(pass) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(xdut.lna_en) v(vdd)
+.tran 4p 960n 0 4p
+
+.control
+run
+
+* gain over 100 ns late in the enabled window, both balun losses removed
+meas tran ic integ v(mc) from=480n to=580n
+meas tran is integ v(ms) from=480n to=580n
+meas tran lna_on when v(xdut.lna_en)=0.6 rise=1
+meas tran lna_off when v(xdut.lna_en)=0.6 fall=1
+let amp=2*sqrt(ic^2+is^2)/100n
+let pout_dbm=10*log10(amp^2/2/50/1e-3)
+
+* latched result
+meas tran pass_v find v(pass) at=950n
+meas tran done_v find v(done) at=950n
+let bits=vector(6)
+meas tran c0 find v(count0) at=950n
+meas tran c1 find v(count1) at=950n
+meas tran c2 find v(count2) at=950n
+meas tran c3 find v(count3) at=950n
+meas tran c4 find v(count4) at=950n
+meas tran c5 find v(count5) at=950n
+let half=v(vdd)[length(v(vdd))-1]/2
+let count=(c0>half)+2*(c1>half)+4*(c2>half)+8*(c3>half)+16*(c4>half)+32*(c5>half)
+let bist_pass=(pass_v>half)*(done_v>half)
+let bist_done=(done_v>half)
+
+source $ROOT/benches/balun_loss.cir
+ac lin 1 7g 7g
+let loss_in_db=10*log10(0.25/mag(v(c2p)-v(c2n))^2)
+let loss_out_db=10*log10(0.25/mag(v(d3))^2*50/100)
+let gain_db=tran1.pout_dbm+25+loss_in_db+loss_out_db
+let bist_pass=tran1.bist_pass
+let count=tran1.count
+print gain_db bist_pass count loss_in_db loss_out_db
+.endc
+.end

@@ -1,0 +1,27 @@
+* Source-follower output buffer
+
+.subckt lna_buffer outp2 outn2 outp outn vbbuf vbtail vdd vss
+
+* followers
+* 64 fingers at 3 mA give 1/gm near 35 Ohm against the 50 Ohm load of each side
+XM9 vdd g9 outp vss sg13_lv_nmos w=128u l=0.13u ng=64
+XM10 vdd g10 outn vss sg13_lv_nmos w=128u l=0.13u ng=64
+
+* tail current sources
+* L = 0.26 um for output resistance, 12 uA/um keeps Vdsat near 0.15 V
+XM11 outp vbtail vss vss sg13_lv_nmos w=256u l=0.26u ng=64
+XM12 outn vbtail vss vss sg13_lv_nmos w=256u l=0.26u ng=64
+
+* gate coupling and bias
+* 1.5 pF is large against the 0.12 pF of the bootstrapped gate of M9
+XCC9 outp2 g9 cap_cmim w=32u l=32u
+XCC10 outn2 g10 cap_cmim w=32u l=32u
+XRB9 g9 vbbuf vss rppd w=0.5u l=9.5u
+XRB10 g10 vbbuf vss rppd w=0.5u l=9.5u
+
+* estimated wire loads
+CWOP outp vss 40f
+CWON outn vss 40f
+CWG9 g9 vss 5f
+CWG10 g10 vss 5f
+.ends lna_buffer
