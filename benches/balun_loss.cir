@@ -9,7 +9,7 @@ rcalload c2p c2n 50
 rcalgnd c2n 0 1g
 
 * output balun, 100 Ohm differential into 50 Ohm
-vcalo d0 0 dc 0 ac 1
+vcalo d0 d1n dc 0 ac 1
 rcalo d0 d1p 100
 xbd d3 0 d1p d1n bench_balun ratio=1.414
 rcalogd d1n 0 1g

@@ -9,11 +9,11 @@ budlna whole circuit from power-up, gain and built-in test
 vsup sup 0 pwl(0 0 50n {vdd})
 rsup sup vdd 0.5
 
-* pins: en low throughout, reset released at 150 ns, start at 250 ns
+* pins: en low throughout, reset released at 100 ns, start at 120 ns
 ren en 0 1k
-vrst rstsrc 0 pwl(0 0 150n 0 150.1n {vdd})
+vrst rstsrc 0 pwl(0 0 100n 0 100.1n {vdd})
 rrst rstsrc rst_n 1k
-vstart startsrc 0 pwl(0 0 250n 0 250.1n {vdd} 270n {vdd} 270.1n 0)
+vstart startsrc 0 pwl(0 0 120n 0 120.1n {vdd} 140n {vdd} 140.1n 0)
 rstart startsrc start 1k
 vvth vthsrc 0 pwl(0 0 50n {vdd-0.1})
 rvth vthsrc vth 1k
@@ -36,35 +36,36 @@ rload o2 0 50
 bmixc mc 0 v=v(o2)*cos(2*3.14159265*fin*time)
 bmixs ms 0 v=v(o2)*sin(2*3.14159265*fin*time)
 
-.option method=gear reltol=1e-4
+* reltol = 1e-3 runs this deck in about a third of the time of 1e-4. In a
+* 40 ns run at typical it read the 7 GHz output 0.18 dB below 1e-4.
+.option method=gear reltol=1e-3
 .save v(o2) v(mc) v(ms) v(pass) v(done) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(xdut.lna_en) v(vdd)
-.tran 4p 960n 0 4p
+.tran 4p 830n 0 4p
 
 .control
 run
 
 * gain over 100 ns late in the enabled window, both balun losses removed
-meas tran ic integ v(mc) from=480n to=580n
-meas tran is integ v(ms) from=480n to=580n
+meas tran ic integ v(mc) from=360n to=460n
+meas tran is integ v(ms) from=360n to=460n
 meas tran lna_on when v(xdut.lna_en)=0.6 rise=1
 meas tran lna_off when v(xdut.lna_en)=0.6 fall=1
 let amp=2*sqrt(ic^2+is^2)/100n
 let pout_dbm=10*log10(amp^2/2/50/1e-3)
 
 * latched result
-meas tran pass_v find v(pass) at=950n
-meas tran done_v find v(done) at=950n
-let bits=vector(6)
-meas tran c0 find v(count0) at=950n
-meas tran c1 find v(count1) at=950n
-meas tran c2 find v(count2) at=950n
-meas tran c3 find v(count3) at=950n
-meas tran c4 find v(count4) at=950n
-meas tran c5 find v(count5) at=950n
+meas tran pass_v find v(pass) at=820n
+meas tran done_v find v(done) at=820n
+meas tran c0 find v(count0) at=820n
+meas tran c1 find v(count1) at=820n
+meas tran c2 find v(count2) at=820n
+meas tran c3 find v(count3) at=820n
+meas tran c4 find v(count4) at=820n
+meas tran c5 find v(count5) at=820n
 let half=v(vdd)[length(v(vdd))-1]/2
-let count=(c0>half)+2*(c1>half)+4*(c2>half)+8*(c3>half)+16*(c4>half)+32*(c5>half)
-let bist_pass=(pass_v>half)*(done_v>half)
-let bist_done=(done_v>half)
+let count=(c0 gt half)+2*(c1 gt half)+4*(c2 gt half)+8*(c3 gt half)+16*(c4 gt half)+32*(c5 gt half)
+let bist_pass=(pass_v gt half)*(done_v gt half)
+let bist_done=(done_v gt half)
 
 source $ROOT/benches/balun_loss.cir
 ac lin 1 7g 7g

@@ -20,28 +20,28 @@ xdec4 vdd vss cap_cmim w=58u l=58u
 
 * input shunt inductors
 * Lin is the DC path of M1/M2 and tunes out about 0.8 pF of input node
-xlinp inp vss inductor ind=0.65n
-xlinn inn vss inductor ind=0.65n
+xlinp inp vss inductor ind=0.75n
+xlinn inn vss inductor ind=0.75n
 
 * input stage with its tuned loads
 xin inp inn cgp cgn csp csn vbcg vdd vss lna_input
-xl1p vdd cgp inductor ind=2.7n
-xl1n vdd cgn inductor ind=2.7n
+xl1p vdd cgp inductor ind=3.0n
+xl1n vdd cgn inductor ind=3.0n
 * L3 = 0.6 L1 keeps Z3/Z1 equal to R3/R1 at every frequency
-xl3p vdd csp inductor ind=1.62n
-xl3n vdd csn inductor ind=1.62n
+xl3p vdd csp inductor ind=1.8n
+xl3n vdd csn inductor ind=1.8n
 
 * gain stage with its tuned loads
 xgain cgp cgn csp csn outp2 outn2 vbgain vdd vss lna_gain
 * L5 resonates near 8 GHz to stagger the input-stage peak near 6.5 GHz
-xl5p vdd outp2 inductor ind=1.6n
-xl5n vdd outn2 inductor ind=1.6n
+xl5p vdd outp2 inductor ind=1.4n
+xl5n vdd outn2 inductor ind=1.4n
 
 * output buffer
 xbuf outp2 outn2 outp outn vbbuf vbtail vdd vss lna_buffer
 
 * bias
-xbias lna_en vbcg vbgain vbbuf vbtail vbdet vdd vss bias
+xbias vdd vss lna_en vbcg vbgain vbbuf vbtail vbdet bias
 
 * test mode
 xdet outp2 outn2 vth vbdet det detref thr vdd vss detector
