@@ -29,11 +29,11 @@ XRzero vgs_error vgs_zero vss rppd w=1u l=3u $ 840 Ohm puts a zero near crossove
 XCcomp vgs_zero vss cap_cmim w=50u l=50u $ 3.75 pF dominant pole of the VGS loop
 
 * vbcg replica, half I0 and half Iv
-XMcgfixed cg_feed pcore vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ two units of I0
-XMcgflat cg_feed vgs_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ two units of Iv, and the mix holds gm R within 5% over the corners
-XMcgswitch vbcg disable cg_feed vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ wide, so that its drop leaves the mirror in saturation
-XMcgreplica vbcg vbcg cg_source vss sg13_lv_nmos w=5u l=0.13u ng=2 $ M1 density at 2.5u fingers
-XRcgloss cg_source vss vss rppd w=2.5u l=0.5u $ 80 Ohm is a 2 Ohm Lin loss times the M1 current ratio of 40
+XMcgfixed cg_feed pcore vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ sixteen units of I0; the feed current charges about 10 pF of gate coupling at enable, so it is eight times the density share
+XMcgflat cg_feed vgs_mirror vdd vdd sg13_lv_pmos w=32u l=1u ng=16 $ sixteen units of Iv, and the mix holds gm R within 5% over the corners
+XMcgswitch vbcg disable cg_feed vdd sg13_lv_pmos w=64u l=0.13u ng=32 $ wide, so that its drop leaves the mirror in saturation
+XMcgreplica vbcg vbcg cg_source vss sg13_lv_nmos w=40u l=0.13u ng=16 $ M1 density at 2.5u fingers, eight times the first cut with its feed
+XRcgloss cg_source vss vss rppd w=10u l=0.25u $ 10 Ohm is a 2 Ohm Lin loss times the M1 current ratio of 5
 XMcgoff vbcg disable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ discharges the input-stage gates to 1% within 10 ns
 XCcg vbcg vss cap_cmim w=20u l=20u $ 0.6 pF, small so that enable settles to 1% within 40 ns
 
@@ -46,7 +46,7 @@ XCgain vbgain vss cap_cmim w=20u l=20u $ 0.6 pF
 * vbdet replica, half I0 and half Iv
 XMdetfixed vbdet pcore vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ one unit of I0
 XMdetflat vbdet vgs_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ one unit of Iv
-XMdetreplica vbdet vbdet vss vss sg13_lv_nmos w=10u l=0.13u ng=4 $ 1.9 uA/um at typical, near threshold
+XMdetreplica vbdet vbdet vss vss sg13_lv_nmos w=9u l=1u ng=3 $ the detector pair geometry (L = 1 um) at about 2 uA/um, near threshold
 XCdet vbdet vss cap_cmim w=20u l=20u $ 0.6 pF
 
 * vbsink replica, mostly Iv
