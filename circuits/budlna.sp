@@ -19,7 +19,7 @@ xdec3 vdd vss cap_cmim w=58u l=58u
 xdec4 vdd vss cap_cmim w=58u l=58u
 
 * input shunt inductors
-* Lin is the DC path of M1/M2 and tunes out about 0.8 pF of input node
+* Lin is the DC path of M1/M2 and tunes out about 0.7 pF of input node
 xlinp inp vss inductor ind=0.75n
 xlinn inn vss inductor ind=0.75n
 
@@ -33,7 +33,7 @@ xl3n vdd csn inductor ind=1.8n
 
 * gain stage with its tuned loads
 xgain cgp cgn csp csn outp2 outn2 vbgain vdd vss lna_gain
-* L5 resonates near 8 GHz to stagger the input-stage peak near 6.5 GHz
+* L5 tunes the gain-stage outputs above the input-stage peak, which flattens the band
 xl5p vdd outp2 inductor ind=1.4n
 xl5n vdd outn2 inductor ind=1.4n
 

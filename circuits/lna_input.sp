@@ -3,7 +3,8 @@
 .subckt lna_input inp inn cgp cgn csp csn vbcg vdd vss
 
 * common-gate pair, capacitor cross-coupled
-* 48 fingers of 2 um carry 1.5 mA at the replica density, and gm1 (1 + A) + gmb sets Zin near 28 Ohm
+* 48 fingers of 2 um carry about 1 mA at the replica density, and gm1 (1 + A) + gmb
+* with Lin sets the input match
 XM1 cgp g1 inp vss sg13_lv_nmos w=96u l=0.13u ng=48
 XM2 cgn g2 inn vss sg13_lv_nmos w=96u l=0.13u ng=48
 * Cx is about ten times Cgs1, so the gate sees 0.9 of the opposite input

@@ -1,12 +1,12 @@
 Design review
 =============
 
-The architecture was reviewed by reading and hand calculation against the
-specification before any circuit was drawn. A second set of cases was raised
-later against the same plan. Each fault below is stated in the terms of this
-design, with the run that now covers it. "Built" says whether that run exists
-in this tree. Figures quoted here come from the schematic runs named in the
-README.
+The faults below were found in the architecture by reading and hand
+calculation against the specification, before any circuit was drawn, and a
+second set of cases was raised later against the same plan. Each fault is
+stated in the terms of this design, with the run that now covers it and
+whether that run exists in this tree. Figures quoted here come from the
+schematic runs named in the README.
 
 Faults of the first review
 --------------------------
@@ -38,9 +38,10 @@ Faults of the first review
    * - R3
      - The NF budget left out the Lin loss, the R1 term and the later stages.
      - serious
-     - Lin loss is in the inductor model, the gain stage was widened until its
-       share of F - 1 was about a quarter, W3/W1 is 3.33 because the measured
-       gamma is 0.93 (see failures.rst).
+     - Lin loss is in the inductor model, the gain-stage devices were widened
+       from 54 to 72 um, which lowered NF at typical by about 0.4 dB in the
+       tuning runs, and W3/W1 is 3.33 because the measured gamma is 0.93
+       (see failures.rst). NF is still missed and stays pending.
      - noise, nf_mismatch (yes)
    * - R4
      - I R drops at slow_hot starve M3/M4 and the buffer current source.
@@ -52,7 +53,8 @@ Faults of the first review
      - Class-A currents fall at slow_cold, so P1dB misses -22 dBm.
      - serious
      - The buffer current source is fed mostly from the VGS/R leg of the bias,
-       which holds within 9% over the corners.
+       which held its current within 9% over the corners in the bias block's
+       own runs with stand-in loads.
      - compression at every corner (yes)
    * - R6
      - Enable settling through large gate resistors is longer than SETTLE.

@@ -27,8 +27,7 @@ Input-stage tanks tuned too high
 --------------------------------
 
 With L1 = 1.5 nH, the input-stage gain rose up to 10 GHz, because the drain
-node holds only about 180 fF. L1 was raised to 3 nH and later set to 3.0 nH
-with L3 = 0.6 L1.
+node holds only about 180 fF. L1 is now 3.0 nH, with L3 = 0.6 L1.
 
 NF rising at the low band edge
 ------------------------------
@@ -90,3 +89,21 @@ Output balun in the NF reading
 The attenuator case read 7.825 dB against its 7.656 dB loss, because the
 output balun's noise after a lossy device counted against it. The output balun
 and the load are now taken out as receiver noise, and the case reads 7.655 dB.
+
+Slow enable of vbcg
+-------------------
+
+The first test-mode run on the whole IP read an enable settling time of
+160 ns, as long as SETTLE. The vbcg replica was fed with about 37 uA, while
+enable has to charge about 10 pF of gate coupling (Cx and Cc3 of both sides)
+by 0.5 V, so the line slewed. The replica and its feed are now eight times
+wider at the same density, and settling reads 56 ns at typical.
+
+Detector replica of another length
+----------------------------------
+
+The same run read a shift of 17 mV with 116 mV peak on each detector gate.
+The vbdet replica was an L = 0.13 um device while the detector pair is
+L = 1 um, so the pair ran far above its intended current and det sat near
+vdd. The replica now has the pair's length and density, and the shift reads
+330 mV at typical.

@@ -35,11 +35,42 @@ and every bench takes its loss out again.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the
-run named in its row, at the typical corner (tt, 1.2 V, 27 C) unless stated.
-The limits are the specification's, held by `signoff run`.
+No layout is drawn yet. The limits are the specification's, held by
+`signoff run`.
 
-RESULTS_TABLE
+All figures come from one run of `make test` on a clean clone (the CI run of
+this tree), on the schematic, with the bench named in each row. "Typical" is
+tt, 1.2 V, 27 C; "worst" is the worst of typical, slow_cold, slow_hot and
+fast_cold.
+
+| Row | Limit | Bench | Typical | Worst (corner) | Status |
+|---|---|---|---|---|---|
+| S21, least over 6 to 8 GHz | at least 13 dB | sparam | 13.17 dB | 11.82 dB (slow_hot) | missed, pending |
+| NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.52 dB | 5.35 dB (slow_hot) | missed, pending |
+| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -8.77 dB | -7.64 dB (slow_cold) | missed, pending |
+| mu, least over 0.5 to 20 GHz | above 1 | sparam | 2.12 | 2.00 (slow_hot) | met |
+| Input P1dB at 7 GHz | at least -22 dBm | compression | -16.97 dBm | -17.91 dBm (slow_cold) | met |
+| Supply power | at most 30 mW | power | 25.83 mW | typical only | met |
+| Detector shift, -25 dBm | at least 30 mV | testmode | 330 mV | 226 mV (slow_hot) | met |
+| Whole circuit, 7 GHz gain | at least 13 dB | top | 15.57 dB | 14.30 dB (slow_hot) | met |
+| Built-in test passes | pass latched | top | pass, count 32 | pass, count 32 at every corner | met |
+| Bias current after a supply ramp | 0.9 to 1.1 of the operating point | startup | 1.0005 | 1.0012 (slow_hot) | met |
+| Output ripple, no input | at most 2 mV | startup | 0.00055 mV | 0.0013 mV (slow_hot) | met |
+| NF under mismatch, 10 samples | at most 4.5 dB | noise | 4.51 to 4.65 dB | | missed, pending |
+| Decisions under mismatch, 10 samples | every one right | testmode | 1 in every sample | | met |
+| Model agreement, IIP3 stretch | | model | | | not built, pending |
+| Sequencer bench, reset test, flow | | sequencer, flow | | | not built, pending |
+
+The S11 stretch goal (-10 dB) is missed at every corner (worst -7.64 dB at
+slow_cold). The test-mode threshold is set with vdd - vth = 0.15 V. The
+enable settling that the testmode bench prints is 55.6 ns at typical and
+70.4 ns at slow_hot, against SETTLE = 16 clocks (160 ns).
+
+The design figures that the noise budget rests on (gamma of sg13_lv_nmos at
+the chosen bias) and every design failure met so far are in
+doc/failures.rst. The design review of the plan is in doc/design_review.rst.
+Everything that is not met or not built is listed, with its reason, in
+signoff/pending, which `make test` prints.
 
 ## Setting up and running
 
@@ -64,7 +95,22 @@ Every bench is a plain ngspice deck in benches/. Each drives the whole IP from
 a 50 Ohm source through the input balun, and loads it through the output
 balun with 50 Ohm.
 
-BENCH_TABLE
+| Bench | Prints | Analysis | Run time at typical (CI) |
+|---|---|---|---|
+| sparam | s21_min_db, s11_max_db, mu_min | .sp from 0.5 to 20 GHz, both baluns de-embedded by their ABCD matrices | 1 s |
+| noise | nf_max_db | .noise, source and input balun rescaled to 290 K, input balun loss and receiver noise taken out | 1 s |
+| compression | p1db_in_dbm | transient at 7 GHz, 21 steps of 1 dB from -34 dBm, power referred to the device input | 107 s |
+| power | power_mw | transient, enabled, clock running | 22 s |
+| testmode | shift_mv, decision_ok, settle_ns | transient, -25 dBm tone, en toggled | 267 s a run |
+| startup | current_ratio, ripple_mv | supply held, cycled to zero and ramped over 1 us, no input | 246 s |
+| top | gain_db, bist_pass, count | whole IP from a supply ramp, en low, start through the sequencer under d_cosim | 418 s |
+
+The whole CI run, with four corners and ten mismatch samples on noise and
+testmode, took 17 minutes on 8 cores. The co-simulated sequencer can run only
+once in a deck, so the benches that need the balun loss load
+benches/balun_loss.cir after their main analysis. The tests of tests/run check
+the noise bench on a matched 7.656 dB attenuator at 85 C, held at 290 K
+(reads its loss) and at its own temperature (reads 1 + (L - 1) 358/290).
 
 ## Repository
 
