@@ -106,7 +106,8 @@ balun with 50 Ohm.
 | top | gain_db, bist_pass, count | whole IP from a supply ramp, en low, start through the sequencer under d_cosim | 418 s |
 
 The whole CI run, with four corners and ten mismatch samples on noise and
-testmode, took 17 to 18 minutes on 8 cores in two runs of the same figures. The co-simulated sequencer can run only
+testmode, took 17 to 18 minutes on 8 cores in two runs, which gave the same
+figures. The co-simulated sequencer can run only
 once in a deck, so the benches that need the balun loss load
 benches/balun_loss.cir after their main analysis. The tests of tests/run check
 the noise bench on a matched 7.656 dB attenuator at 85 C, held at 290 K
