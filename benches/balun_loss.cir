@@ -14,4 +14,11 @@ rcalo d0 d1p 100
 xbd d3 0 d1p d1n bench_balun ratio=1.414
 rcalogd d1n 0 1g
 rcaloload d3 0 50
+
+* loss from available power to load power, 6 to 8 GHz with 7 GHz at [8]
+.control
+ac lin 17 6g 8g
+let loss_in_db=10*log10(0.25/mag(v(c2p)-v(c2n))^2)
+let loss_out_db=10*log10(0.125/mag(v(d3))^2)
+.endc
 .end

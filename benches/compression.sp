@@ -88,8 +88,7 @@ end
 
 * refer the source power to the device input
 source $ROOT/benches/balun_loss.cir
-ac lin 1 7g 7g
-let balun_in_db=10*log10(0.25/mag(v(c2p)-v(c2n))^2)
+let balun_in_db=loss_in_db[8]
 let p1db_in_dbm=tran1.p1db-balun_in_db
 let gain_ss_db=tran1.gain[0]
 print p1db_in_dbm gain_ss_db balun_in_db

@@ -39,12 +39,10 @@ let nf_total_db=10*log10(total/(scale*onoise_rsrc^2))
 * Take the input balun loss, from available power to load power, in a
 * circuit of its own, because the co-simulated sequencer runs only once
 source $ROOT/benches/balun_loss.cir
-ac lin 17 6g 8g
-let loss_db=10*log10(0.25/mag(v(c2p)-v(c2n))^2)
-let nf_db=noise1.nf_total_db-loss_db
+let nf_db=noise1.nf_total_db-loss_in_db
 let nf_max_db=vecmax(nf_db)
 let nf_7g_db=nf_db[8]
-let balun_loss_db=loss_db[8]
+let balun_loss_db=loss_in_db[8]
 print nf_max_db nf_7g_db balun_loss_db
 .endc
 .end

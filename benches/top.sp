@@ -65,15 +65,13 @@ meas tran c5 find v(count5) at=820n
 let half=v(vdd)[length(v(vdd))-1]/2
 let count=(c0 gt half)+2*(c1 gt half)+4*(c2 gt half)+8*(c3 gt half)+16*(c4 gt half)+32*(c5 gt half)
 let bist_pass=(pass_v gt half)*(done_v gt half)
-let bist_done=(done_v gt half)
 
 source $ROOT/benches/balun_loss.cir
-ac lin 1 7g 7g
-let loss_in_db=10*log10(0.25/mag(v(c2p)-v(c2n))^2)
-let loss_out_db=10*log10(0.25/mag(v(d3))^2*50/100)
-let gain_db=tran1.pout_dbm+25+loss_in_db+loss_out_db
+let balun_in_db=loss_in_db[8]
+let balun_out_db=loss_out_db[8]
+let gain_db=tran1.pout_dbm+25+balun_in_db+balun_out_db
 let bist_pass=tran1.bist_pass
 let count=tran1.count
-print gain_db bist_pass count loss_in_db loss_out_db
+print gain_db bist_pass count balun_in_db balun_out_db
 .endc
 .end
