@@ -6,7 +6,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all cosim top test signoff pending clean
+.PHONY: all cosim top test signoff pending clean noise-table
 
 all: cosim
 
@@ -41,3 +41,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# Print the per-device noise split at typical and slow_hot
+NOISE_CORNERS ?= typical slow_hot
+noise-table: cosim
+	@for corner in $(NOISE_CORNERS); do \
+	  echo "== noise split at $$corner (schematic)"; \
+	  $(SIGNOFF) sim signoff/budlna.toml noise --corner $$corner | head -n 1 || exit 1; \
+	  python3 tools/noise_table.py build/signoff/budlna.sim.noise/spec/noise/$$corner/noise_split.raw || exit 1; \
+	done

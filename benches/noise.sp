@@ -35,6 +35,11 @@ let source=onoise_rsrc^2+onoise_r.xbi.rp^2+onoise_r.xbi.rs^2
 let receiver=onoise_r.xbo.rp^2+onoise_r.xbo.rs^2
 let total=onoise_spectrum^2-(1-scale)*source-receiver
 let nf_total_db=10*log10(total/(scale*onoise_rsrc^2))
+let source_290k=scale*onoise_rsrc^2
+
+* keep the per-device noise for tools/noise_table.py
+set filetype=ascii
+write noise_split.raw
 
 * Take the input balun loss, from available power to load power, in a
 * circuit of its own, because the co-simulated sequencer runs only once
