@@ -1,0 +1,48 @@
+budlna input stage match and cancelling ratio from node responses
+
+.include ../circuits/inductor.sp
+.include ../circuits/front_end.sp
+
+* supply, decoupling and bias
+vsup sup 0 {vdd}
+rsup sup vdd 0.5
+xdec1 vdd 0 cap_cmim w=58u l=58u
+xdec2 vdd 0 cap_cmim w=58u l=58u
+xdec3 vdd 0 cap_cmim w=58u l=58u
+xdec4 vdd 0 cap_cmim w=58u l=58u
+ren en vdd 1k
+xbias vdd 0 en vbcg vbgain vbbuf vbsink vbdet bias
+
+* input stage with its inductors and the gain stage as its load
+xfront inp inn cgp cgn csp csn outp2 outn2 vbcg vbgain vdd 0 front_end
+
+* differential drive, 25 Ohm a side
+vdrivep drivep 0 dc 0 ac 0.5
+vdriven driven 0 dc 0 ac 0.5 180
+rsourcep drivep inp 25
+rsourcen driven inn 25
+
+* test current across M1, drain to source, in the sense of its channel noise
+itest cgp inp dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Drive the input differentially
+ac lin 17 6g 8g
+let current=(i(vdriven)-i(vdrivep))/2
+let zdiff=(v(inp)-v(inn))/current
+let s11=(zdiff-50)/(zdiff+50)
+let s11_max_db=vecmax(db(s11))
+print s11_max_db
+wrdata input_drive.txt v(inp) v(inn) current
+
+* Inject the test current with the input terminated
+alter @vdrivep[acmag]=0
+alter @vdriven[acmag]=0
+alter @itest[acmag]=1
+ac lin 17 6g 8g
+wrdata test_current.txt v(cgp) v(cgn) v(csp) v(csn)
+.endc
+.end
