@@ -3,13 +3,9 @@ budlna input stage match and cancelling ratio from node responses
 .include ../circuits/inductor.sp
 .include ../circuits/front_end.sp
 
-* supply, decoupling and bias
-vsup sup 0 {vdd}
-rsup sup vdd 0.5
-xdec1 vdd 0 cap_cmim w=58u l=58u
-xdec2 vdd 0 cap_cmim w=58u l=58u
-xdec3 vdd 0 cap_cmim w=58u l=58u
-xdec4 vdd 0 cap_cmim w=58u l=58u
+* supply and bias
+* The supply is ideal here, because the decoupling of the whole IP holds vdd at RF
+vsup vdd 0 {vdd}
 ren en vdd 1k
 xbias vdd 0 en vbcg vbgain vbbuf vbsink vbdet bias
 

@@ -1,0 +1,51 @@
+* Small-signal input stage in place of front_end and bias
+
+* Each side has an input node (Lin, Cin and Gin to vss), a common-gate
+* transconductor from cgp to inp with its gate on the opposite input, a
+* common-source transconductor from inp to csp, and parallel R, L, C tanks
+* to vdd. The test appends every parameter.
+.subckt front_end inp inn cgp cgn csp csn outp2 outn2 vbcg vbgain vdd vss
+
+* input nodes
+linp inp vss {lin}
+linn inn vss {lin}
+cinp inp vss {cin}
+cinn inn vss {cin}
+rinp inp vss {1/gin}
+rinn inn vss {1/gin}
+
+* common-gate pair
+g1 cgp inp inn inp {gm1}
+g2 cgn inn inp inn {gm1}
+
+* common-source pair
+g3 csp vss inp vss {gm3}
+g4 csn vss inn vss {gm3}
+
+* tanks
+r1p cgp vdd {r1}
+l1p cgp vdd {l1}
+c1p cgp vdd {c1}
+r1n cgn vdd {r1}
+l1n cgn vdd {l1}
+c1n cgn vdd {c1}
+r3p csp vdd {r3}
+l3p csp vdd {l3}
+c3p csp vdd {c3}
+r3n csn vdd {r3}
+l3n csn vdd {l3}
+c3n csn vdd {c3}
+
+* unused ports
+routp outp2 vdd 1k
+routn outn2 vdd 1k
+rvbcg vbcg vss 1k
+rvbgain vbgain vss 1k
+.ends front_end
+
+.subckt bias vdd vss en vbcg vbgain vbbuf vbsink vbdet
+ren en vss 1meg
+rvbbuf vbbuf vss 1k
+rvbsink vbsink vss 1k
+rvbdet vbdet vss 1k
+.ends bias

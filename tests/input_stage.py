@@ -1,0 +1,215 @@
+# Input stage measurement tests
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BAND_HZ = numpy.linspace(6e9, 8e9, 17)
+SOURCE_OHM = 25
+POST = [sys.executable, os.path.join(ROOT, "tools", "operating_point.py")]
+WORST = {
+    "zin_re_min_ohm": numpy.argmin, "zin_re_max_ohm": numpy.argmax, "zin_im_max_ohm": numpy.argmax,
+    "k_mag_min": numpy.argmin, "k_mag_max": numpy.argmax, "k_phase_max_deg": numpy.argmax,
+    "residual_max": numpy.argmax, "s11_max_db": numpy.argmax,
+}
+
+# Two networks whose input and CS tanks are tuned below and above band centre,
+# so every worst of one falls at another frequency than in the other
+CASES = {
+    "low": {"gm1": 16e-3, "gin": 4e-3, "cin": 1.0e-12, "input_hz": 6.5e9, "gm3": 60e-3,
+            "r1": 300, "l1": 2.0e-9, "tank1_hz": 7.0e9, "r3": 180, "l3": 1.2e-9, "tank3_hz": 6.4e9},
+    "high": {"gm1": 16e-3, "gin": 4e-3, "cin": 1.0e-12, "input_hz": 7.5e9, "gm3": 60e-3,
+             "r1": 300, "l1": 2.0e-9, "tank1_hz": 7.0e9, "r3": 180, "l3": 1.2e-9, "tank3_hz": 7.6e9},
+}
+
+passed = 0
+failed = 0
+
+
+def record(name, ok, detail):
+    global passed, failed
+    if ok:
+        passed += 1
+        print(f"pass {name}: {detail}", flush=True)
+    else:
+        failed += 1
+        print(f"FAIL {name}: {detail}", flush=True)
+
+
+def netlist_parameters(case):
+    omega = lambda hertz: 2 * numpy.pi * hertz
+    return {
+        "gm1": case["gm1"], "gm3": case["gm3"], "gin": case["gin"], "cin": case["cin"],
+        "lin": 1 / (omega(case["input_hz"]) ** 2 * case["cin"]),
+        "r1": case["r1"], "l1": case["l1"], "c1": 1 / (omega(case["tank1_hz"]) ** 2 * case["l1"]),
+        "r3": case["r3"], "l3": case["l3"], "c3": 1 / (omega(case["tank3_hz"]) ** 2 * case["l3"]),
+    }
+
+
+def hand_responses(case):
+    parameters = netlist_parameters(case)
+    jw = 2j * numpy.pi * BAND_HZ
+    node = parameters["gin"] + jw * parameters["cin"] + 1 / (jw * parameters["lin"])
+    zin = 1 / (2 * parameters["gm1"] + node)
+    z1 = 1 / (1 / parameters["r1"] + 1 / (jw * parameters["l1"]) + jw * parameters["c1"])
+    z3 = 1 / (1 / parameters["r3"] + 1 / (jw * parameters["l3"]) + jw * parameters["c3"])
+    ratio = parameters["gm3"] * z3 / (z1 * (1 / SOURCE_OHM + node))
+    return zin, ratio
+
+
+def curves(zin, ratio):
+    s11 = (2 * zin - 50) / (2 * zin + 50)
+    return {
+        "zin_re_min_ohm": zin.real, "zin_re_max_ohm": zin.real, "zin_im_max_ohm": numpy.abs(zin.imag),
+        "k_mag_min": numpy.abs(ratio), "k_mag_max": numpy.abs(ratio),
+        "k_phase_max_deg": numpy.abs(numpy.angle(ratio, deg=True)),
+        "residual_max": numpy.abs(1 - ratio), "s11_max_db": 20 * numpy.log10(numpy.abs(s11)),
+    }
+
+
+def hand_figures(zin, ratio):
+    figures = {name: values[WORST[name](values)] for name, values in curves(zin, ratio).items()}
+    figures["zin_re_7g_ohm"] = zin.real[8]
+    figures["zin_im_7g_ohm"] = zin.imag[8]
+    figures["k_mag_7g"] = abs(ratio[8])
+    figures["s11_7g_db"] = curves(zin, ratio)["s11_max_db"][8]
+    return figures
+
+
+def run_bench(case, folder):
+    with open(os.path.join(ROOT, "benches", "input_stage.sp")) as handle:
+        deck = handle.read()
+    deck = deck.replace(".include ../circuits/front_end.sp", f".include {ROOT}/tests/cases/input_network.sp")
+    deck = deck.replace(".include ../circuits/inductor.sp", f".include {ROOT}/circuits/inductor.sp")
+    values = " ".join(f"{name}={value:.10g}" for name, value in netlist_parameters(case).items())
+    deck = deck.replace("\n.control", f"\n.param vdd=1.2 {values}\n.control", 1)
+    with open(os.path.join(folder, "deck.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+
+    # Run the deck, then the post script on what it wrote
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    simulation = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=300)
+    figures = {}
+    match = re.search(r"^s11_max_db\s*=\s*(\S+)", simulation.stdout, re.MULTILINE)
+    if match:
+        figures["s11_max_db"] = float(match.group(1))
+    post = run_post(folder)
+    for line in post.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name] = float(value)
+    return figures, post
+
+
+def run_post(folder):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = folder
+    return subprocess.run(POST, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+
+
+def check_known_answers(work):
+    worst_index = {}
+    for label, case in CASES.items():
+        print(f"input_stage: network tuned {label}, through benches/input_stage.sp and tools/operating_point.py", flush=True)
+        folder = os.path.join(work, label)
+        os.makedirs(folder)
+        zin, ratio = hand_responses(case)
+        want = hand_figures(zin, ratio)
+        worst_index[label] = {name: WORST[name](values) for name, values in curves(zin, ratio).items()}
+        got, post = run_bench(case, folder)
+        record(f"{label}_post_exit", post.returncode == 0, f"exit {post.returncode} {post.stderr.strip()}")
+
+        # Compare every figure with the hand result
+        for name, value in want.items():
+            tolerance = 0.02 if name.endswith("_deg") or name.endswith("_db") else 2e-3 * abs(value)
+            if name not in got:
+                record(f"{label}_{name}", False, f"not printed (want {value:.6g})")
+                continue
+            ok = abs(got[name] - value) <= tolerance
+            record(f"{label}_{name}", ok, f"{got[name]:.6g} (want {value:.6g} within {tolerance:.2g})")
+
+        # Show that a factor of 2 or a swapped sign lies outside the tolerances
+        wrong = {
+            "zin doubled": hand_figures(2 * zin, ratio),
+            "k doubled": hand_figures(zin, 2 * ratio),
+            "k negated": hand_figures(zin, -ratio),
+        }
+        for mistake, figures in wrong.items():
+            caught = [name for name in ("zin_re_7g_ohm", "k_mag_7g", "residual_max", "k_phase_max_deg")
+                      if name in got and abs(figures[name] - got[name]) > 0.05 * max(abs(figures[name]), 1)]
+            record(f"{label}_catches_{mistake.replace(' ', '_')}", bool(caught), f"{mistake} moves {', '.join(caught) or 'nothing'}")
+
+    # Check that the two networks order every worst differently
+    for name in WORST:
+        low, high = worst_index["low"][name], worst_index["high"][name]
+        record(f"order_{name}", low != high,
+               f"worst at {BAND_HZ[low] / 1e9:.3f} GHz (low) and {BAND_HZ[high] / 1e9:.3f} GHz (high)")
+    return os.path.join(work, "low")
+
+
+def corrupt(source, work, label, change):
+    folder = os.path.join(work, label)
+    shutil.copytree(source, folder)
+    change(folder)
+    return folder
+
+
+def edit_lines(path, change):
+    with open(path) as handle:
+        lines = handle.read().splitlines(keepends=True)
+    with open(path, "w") as handle:
+        handle.writelines(change(lines))
+
+
+def check_bad_inputs(good, work):
+    print("input_stage: missing and garbled inputs", flush=True)
+    drive = "input_drive.txt"
+    test = "test_current.txt"
+    changes = {
+        "missing_drive": lambda folder: os.remove(os.path.join(folder, drive)),
+        "missing_test": lambda folder: os.remove(os.path.join(folder, test)),
+        "empty_drive": lambda folder: open(os.path.join(folder, drive), "w").close(),
+        "short_test": lambda folder: edit_lines(os.path.join(folder, test), lambda lines: lines[:-1]),
+        "nan_drive": lambda folder: edit_lines(os.path.join(folder, drive),
+                                               lambda lines: lines[:5] + [lines[5].replace(lines[5].split()[3], "nan", 1)] + lines[6:]),
+        "garbled_test": lambda folder: edit_lines(os.path.join(folder, test),
+                                                  lambda lines: lines[:3] + ["6.2500e+09 garbled row\n"] + lines[4:]),
+        "swapped_columns": lambda folder: edit_lines(os.path.join(folder, test),
+                                                     lambda lines: [lines[0].replace("v(cgp)", "v(tmp)").replace("v(csp)", "v(cgp)").replace("v(tmp)", "v(csp)")] + lines[1:]),
+        "wrong_band": lambda folder: edit_lines(os.path.join(folder, drive),
+                                                lambda lines: lines[:1] + [line.replace("e+09", "e+08", 1) for line in lines[1:]]),
+    }
+    for label, change in changes.items():
+        post = run_post(corrupt(good, work, label, change))
+        printed = [line for line in post.stdout.splitlines() if " = " in line]
+        ok = post.returncode != 0 and post.stderr.strip() != "" and not printed
+        record(f"rejects_{label}", ok, f"exit {post.returncode}, {post.stderr.strip() or 'no reason given'}")
+
+    post = run_post(None)
+    record("rejects_no_folder", post.returncode != 0, f"exit {post.returncode}, {post.stderr.strip() or 'no reason given'}")
+
+
+def main():
+    work = tempfile.mkdtemp(prefix="input_stage_")
+    try:
+        good = check_known_answers(work)
+        check_bad_inputs(good, work)
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
