@@ -41,3 +41,11 @@ pending:
 
 clean:
 	rm -rf build
+
+# Check the drawn core against the latch-up and wide-metal spacing rules
+PYTHON_EXE ?= python3
+LAYOUTS = $(sort build/layout/lna_input.gds build/layout/bias.gds $(wildcard build/layout/*.gds))
+
+.PHONY: rules
+rules:
+	$(PYTHON_EXE) tools/rules.py $(LAYOUTS)
