@@ -11,7 +11,7 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RULES = [sys.executable, os.path.join(ROOT, "tools", "rules.py")]
 
-# Layer numbers typed from the kit's layer map (sg13g2.lyp)
+# Layer numbers as in the kit's KLayout layer map
 ACTIV = (1, 0)
 PSD = (14, 0)
 CONT = (6, 0)

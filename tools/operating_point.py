@@ -24,7 +24,7 @@ def read_responses(path, names):
     if not lines:
         raise InputError(f"{path} is empty")
 
-    # Check the header, which wrdata writes twice for a complex vector
+    # Check the header, which names each complex vector twice
     expected = ["frequency"] + [name for name in names for _ in range(2)]
     header = lines[0].split()
     if header != expected:
@@ -56,13 +56,13 @@ def measure(folder):
     drive = read_responses(os.path.join(folder, DRIVE_FILE), ["v(inp)", "v(inn)", "current"])
     test = read_responses(os.path.join(folder, TEST_FILE), ["v(cgp)", "v(cgn)", "v(csp)", "v(csn)"])
 
-    # Input impedance per side and S11 against 50 Ohm differential
+    # Take the input impedance per side and S11 against 50 Ohm differential
     zin = (drive["v(inp)"] - drive["v(inn)"]) / (2 * drive["current"])
     frequency = skrf.Frequency.from_f(BAND_HZ, unit="Hz")
     match = skrf.Network.from_z((2 * zin).reshape(-1, 1, 1), frequency=frequency, z0=50)
     s11_db = match.s_db[:, 0, 0]
 
-    # Cancelling ratio of the M1 test current at the differential sum
+    # Take the cancelling ratio of the M1 test current at the differential sum
     common_gate = test["v(cgp)"] - test["v(cgn)"]
     common_source = test["v(csn)"] - test["v(csp)"]
     ratio = -common_source / common_gate

@@ -17,6 +17,7 @@ TIE_REACH_UM = 20.0
 CIRCLE_POINTS = 256
 
 # Wide-line spacing: rule, layer, width exceeded, run exceeded, least space (um)
+# Metal1 takes the same 1 um run as the other metals, as in the kit's M1.e.
 SPACING_RULES = [
     ("M1.e", "Metal1", 0.3, 1.0, 0.22),
     ("M1.f", "Metal1", 10.0, 10.0, 0.6),
@@ -129,7 +130,8 @@ def check_spacing(regions, dbu):
             continue
         wide_edges = wide.edges()
 
-        # Judge every space and notch with a run above the limit that faces a wide part
+        # Judge every space with a run above the limit that faces a wide part
+        # A notch within one shape counts as a space here, unlike in the kit's deck.
         pairs = metal.space_check(round(space / dbu), False, db.Metrics.Euclidian, None,
                                   round(run / dbu) + 1, None)
         for pair in pairs.each():
