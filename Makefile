@@ -50,3 +50,11 @@ noise-table: cosim
 	  $(SIGNOFF) sim signoff/budlna.toml noise --corner $$corner | head -n 1 || exit 1; \
 	  python3 tools/noise_table.py build/signoff/budlna.sim.noise/spec/noise/$$corner/noise_split.raw || exit 1; \
 	done
+
+# Check the drawn core against the latch-up and wide-metal spacing rules
+PYTHON_EXE ?= python3
+LAYOUTS = $(sort build/layout/lna_input.gds build/layout/bias.gds $(wildcard build/layout/*.gds))
+
+.PHONY: rules
+rules:
+	$(PYTHON_EXE) tools/rules.py $(LAYOUTS)
