@@ -60,22 +60,4 @@ XRbuf vdd vbbuf vss rppd w=1u l=6u $ 1.6 kOhm, about 55 mV of drop
 XMbuf vbbuf vbsink vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ half of XMsinkreplica, about 35 uA
 XCbuf vbbuf vss cap_cmim w=20u l=20u $ 0.6 pF
 
-* estimated wire loads
-Cw_ncore ncore vss 10f
-Cw_pcore pcore vss 20f
-Cw_degen degen vss 3f
-Cw_running running vss 3f
-Cw_disable disable vss 5f
-Cw_vgs_node vgs_node vss 5f
-Cw_vgs_error vgs_error vss 5f
-Cw_vgs_zero vgs_zero vss 3f
-Cw_vgs_mirror vgs_mirror vss 20f
-Cw_cg_feed cg_feed vss 3f
-Cw_cg_source cg_source vss 3f
-Cw_vbcg vbcg vss 30f
-Cw_vbgain vbgain vss 30f
-Cw_vbdet vbdet vss 20f
-Cw_vbsink vbsink vss 30f
-Cw_vbbuf vbbuf vss 30f
-
 .ends bias

@@ -33,12 +33,4 @@ XR1P cgp vdd vss rppd w=4u l=4.5u
 XR1N cgn vdd vss rppd w=4u l=4.5u
 XR3P csp vdd vss rppd w=5u l=3.4u
 XR3N csn vdd vss rppd w=5u l=3.4u
-
-* estimated wire loads
-CWIP inp vss 30f
-CWIN inn vss 30f
-CWGP cgp vss 15f
-CWGN cgn vss 15f
-CWSP csp vss 20f
-CWSN csn vss 20f
 .ends lna_input
