@@ -41,3 +41,17 @@ pending:
 
 clean:
 	rm -rf build
+
+# Draw the core from its netlists
+KLAYOUT ?= klayout
+CORE = lna_input bias
+
+.PHONY: layout
+layout: $(CORE:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/core.py circuits/%.sp
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd cell=$* -rd output=$@ -r layout/core.py
+
+# Build the drawn core before signoff judges it
+signoff: layout
