@@ -538,8 +538,9 @@ def route(core, channels, ports, sides, partners):
     outer_left, outer_centre, outer_right = mirrored(spined & set(ports), sides, partners)
     edges = {'left': min(c['left'] for c in channels) - 2000,
              'right': max(c['right'] for c in channels) + 2000}
-    for side, sign, nets in (('left', -1, inner_left + inner_centre + outer_left + outer_centre),
-                             ('right', 1, inner_right + inner_centre + outer_right + outer_centre)):
+    # Keep the differential ports outermost, at the edge where the inductors connect
+    for side, sign, nets in (('left', -1, inner_left + inner_centre + outer_centre + outer_left),
+                             ('right', 1, inner_right + inner_centre + outer_centre + outer_right)):
         x = edges[side]
         for net in nets:
             width = POWER_SPINE if net in POWER_NETS else SIGNAL_SPINE
