@@ -272,20 +272,21 @@ def resistor_block(core, device):
 
 # Build a MIM capacitor: bottom plate on a Metal5 tab, top plate on a TopMetal1 tab
 def capacitor_block(core, device):
-    if device.w < 6000 or device.l < 6000:
-        raise ValueError(f'{device.name}: cap_cmim under 6 um has no room for its tabs')
     cell = core.pcell('cmim', w=microns(device.w), l=microns(device.l))
     block = Block()
     block.cells.append((cell, pya.Trans()))
     bottom_plate = cell.bbox_per_layer(core.index['Metal5'])
     top_plate = cell.bbox_per_layer(core.index['TopMetal1'])
     tab_bottom = bottom_plate.bottom - 1200
-    x = bottom_plate.left + 1500
-    block.add('Metal5', x - 500, tab_bottom, x + 500, bottom_plate.bottom + 500)
-    block.pin(device.nodes[1], x, 1000, 'Metal5', bottom_plate.bottom + 500)
-    x = top_plate.right - 1820
-    block.add('TopMetal1', x - 820, tab_bottom, x + 820, top_plate.bottom + 1000)
-    block.pin(device.nodes[0], x, 1640, 'TopMetal1', top_plate.bottom + 1000)
+    bottom_x = bottom_plate.left + 500
+    top_x = top_plate.right - 1820
+    # Keep the Metal5 pads under the top plate tab clear of the bottom plate tab
+    if top_x - 820 - (bottom_x + 500) < 600:
+        raise ValueError(f'{device.name}: cap_cmim too narrow for its two tabs')
+    block.add('Metal5', bottom_x - 500, tab_bottom, bottom_x + 500, bottom_plate.bottom + 500)
+    block.pin(device.nodes[1], bottom_x, 1000, 'Metal5', bottom_plate.bottom + 500)
+    block.add('TopMetal1', top_x - 820, tab_bottom, top_x + 820, top_plate.bottom + 1000)
+    block.pin(device.nodes[0], top_x, 1640, 'TopMetal1', top_plate.bottom + 1000)
     return block.finish(1000, 0, 1000)
 
 
