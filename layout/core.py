@@ -480,8 +480,11 @@ def build(cell_name, netlist, output):
             sides[net] = mirror or centroid_side(channels, net, differential)
             if net in partners and partners[net] not in sides:
                 sides[partners[net]] = {'left': 'right', 'right': 'left'}.get(sides[net], 'both')
-    for channel in channels:
+    # Swap the halves from one channel to the next, so that stubs of both sides cross alike
+    for number, channel in enumerate(channels):
         left, centre, right = mirrored(channel['nets'], sides, partners)
+        if number % 2:
+            left, right = right, left
         cursor = channel['bottom'] + TRACK_GAP
         channel['tracks'] = {}
         for net in left[::-1] + centre + right:
