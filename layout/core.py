@@ -31,10 +31,10 @@ LAYERS = {
     'Metal4.pin': (50, 2), 'Metal4.text': (50, 25),
 }
 
-# Via size, space, space in arrays over 3 by 3, enclosure
+# Via size, space, space in arrays over 3 by 3, end enclosure, side enclosure
 VIAS = {
-    'Via1': (190, 220, 290, 50), 'Via2': (190, 220, 290, 50),
-    'Via3': (190, 220, 290, 50), 'Via4': (190, 220, 290, 50),
+    'Via2': (190, 220, 290, 50, 5), 'Via3': (190, 220, 290, 50, 5),
+    'Via4': (190, 220, 290, 50, 5),
 }
 
 SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3}
@@ -90,8 +90,8 @@ def read_netlist(path, name):
             params = dict(word.split('=', 1) for word in words if '=' in word)
             terms = [word for word in words[1:] if '=' not in word]
             model = terms[-1]
-            sizes = {'sg13_lv_nmos': 4, 'sg13_lv_pmos': 4, 'rppd': 3, 'cap_cmim': 2}
-            if not head.startswith('x') or sizes.get(model) != len(terms) - 1:
+            terminals = {'sg13_lv_nmos': 4, 'sg13_lv_pmos': 4, 'rppd': 3, 'cap_cmim': 2}
+            if not head.startswith('x') or terminals.get(model) != len(terms) - 1:
                 raise ValueError(f'{path}: no layout for line: {line}')
             devices.append(Device(words[0], model, terms[:-1], params))
     if ports is None:
@@ -120,8 +120,8 @@ class Block:
         bottom = min(box[1] for box in boxes) - margin_bottom
         self.width = max(box[2] for box in boxes) + margin_x - left
         self.height = max(box[3] for box in boxes) + margin_top - bottom
-        self.shapes = [(s[0], s[1] - left, s[2] - bottom, s[3] - left, s[4] - bottom)
-                       for s in self.shapes]
+        self.shapes = [(layer, x0 - left, y0 - bottom, x1 - left, y1 - bottom)
+                       for layer, x0, y0, x1, y1 in self.shapes]
         self.cells = [(cell, pya.Trans(-left, -bottom) * trans) for cell, trans in self.cells]
         for pin in self.pins:
             pin[1] -= left
@@ -167,15 +167,15 @@ class Core:
                 trans = pya.Trans(x, y) * trans
             self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
         pins = []
-        for net, px, width, layer, top in block.pins:
-            gx = x + block.width - px if mirror else x + px
-            pins.append([net, gx, width, layer, y + top])
+        for net, offset, width, layer, top in block.pins:
+            pin_x = x + block.width - offset if mirror else x + offset
+            pins.append([net, pin_x, width, layer, y + top])
         return pins
 
     def vias(self, via, x0, y0, x1, y1):
-        size, space, array_space, enclosure = VIAS[via]
+        size, space, array_space, end, side = VIAS[via]
         spans = (x1 - x0, y1 - y0)
-        edges = [enclosure if span >= size + 2 * enclosure else 5 for span in spans]
+        edges = [end if span >= size + 2 * end else side for span in spans]
         counts = [(span - 2 * edge + space) // (size + space) for span, edge in zip(spans, edges)]
         if counts[0] > 3 and counts[1] > 3:
             space = array_space
@@ -187,16 +187,16 @@ class Core:
             starts.append(snap(low + (span - count * size - (count - 1) * space) / 2))
         for i in range(counts[0]):
             for j in range(counts[1]):
-                vx = starts[0] + i * (size + space)
-                vy = starts[1] + j * (size + space)
-                self.rect(via, vx, vy, vx + size, vy + size)
+                left = starts[0] + i * (size + space)
+                bottom = starts[1] + j * (size + space)
+                self.rect(via, left, bottom, left + size, bottom + size)
 
     # Drop from Metal5 or TopMetal1 to Metal3 inside the box
     def stack(self, upper, x0, y0, x1, y1):
         if upper == 'TopMetal1':
-            cx, cy = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
-            self.rect('TopVia1', cx - 210, cy - 210, cx + 210, cy + 210)
-            self.rect('Metal5', min(x0, cx - 310), min(y0, cy - 310), max(x1, cx + 310), max(y1, cy + 310))
+            x, y = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+            self.rect('TopVia1', x - 210, y - 210, x + 210, y + 210)
+            self.rect('Metal5', min(x0, x - 310), min(y0, y - 310), max(x1, x + 310), max(y1, y + 310))
         self.vias('Via4', x0, y0, x1, y1)
         self.rect('Metal4', x0, y0, x1, y1)
         self.vias('Via3', x0, y0, x1, y1)
@@ -205,6 +205,8 @@ class Core:
 # Build a MOS piece: PCell, gate strap on top, drain and source lifted to Metal2
 def mos_block(core, device, fingers, nets):
     finger = device.w // device.ng
+    if device.w % device.ng:
+        raise ValueError(f'{device.name}: w={device.w} nm does not split into {device.ng} equal fingers')
     if finger < 300 and finger % 10:
         raise ValueError(f'{device.name}: finger width {finger} nm is under 0.3 um and off the 10 nm grid')
     cell = core.pcell(device.model.replace('sg13_lv_', ''), w=microns(finger * fingers),
