@@ -72,3 +72,16 @@ build/layout/%.gds: layout/core.py circuits/%.sp
 
 # Build the drawn core before signoff judges it
 signoff: layout
+
+# Extract the drawn core and merge its fingers for simulation
+# Magic writes each gate finger as a device of its own, which makes the
+# transient benches several times slower. The fingers of a device are joined
+# into one instance with m, which simulates the same as the fingers apart.
+.PHONY: extract
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml $(CORE)
+	@for cell in $(CORE); do \
+	  python3 tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice circuits/$$cell.sp || exit 1; \
+	done
+
+signoff: extract
