@@ -58,3 +58,11 @@ LAYOUTS = $(sort build/layout/lna_input.gds build/layout/bias.gds $(wildcard bui
 .PHONY: rules
 rules:
 	$(PYTHON_EXE) tools/rules.py $(LAYOUTS)
+
+# Run each block's shortest bench at the crossing corners, outside CI
+CROSSINGS ?= slow_cold_bcs fast_hot_bcs typical_wcs typical_bcs
+CROSSING_BENCHES ?= sparam noise input_stage compression testmode bias_start
+
+.PHONY: crossings
+crossings: cosim
+	python3 tools/crossings.py --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
