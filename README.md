@@ -84,10 +84,49 @@ is on the list in signoff/pending.
 |---|---|
 | Run the main job, the whole circuit at typical | `make top` |
 | Run every test and every check | `make test` |
+| Run each block's shortest bench at the crossing corners | `make crossings` |
 
 `make test` builds the co-simulated sequencer, runs the project's own tests
 (tests/run), then `signoff run` on each configuration in signoff/, and prints
 signoff/pending. `.ci/run` installs what it needs and calls `make test`.
+
+### Crossing corners
+
+The supply, temperature and passive ranges of the specification allow
+crossings of the CI corners, and each block's shortest bench must run once at
+them before the corners count as closed. `make crossings` does this outside
+CI. It calls `signoff sim` on signoff/crossings/crossings.toml, which includes
+signoff/budlna.toml and adds the four corners below and the bias_start bench.
+The folder keeps it out of the configurations that `make test` runs.
+
+| Corner | Process | Supply | Temperature | res, cap, hbt |
+|---|---|---|---|---|
+| slow_cold_bcs | ss | 1.08 V | -40 C | bcs |
+| fast_hot_bcs | ff | 1.08 V | 85 C | bcs |
+| typical_wcs | tt | 1.20 V | 27 C | wcs |
+| typical_bcs | tt | 1.20 V | 27 C | bcs |
+
+| Bench | Block |
+|---|---|
+| sparam | signal path gain, match and stability |
+| noise | signal path noise |
+| input_stage | input-stage match and cancelling ratio |
+| compression | gain-stage and buffer swing |
+| testmode | detector and comparator |
+| bias_start | bias start-up, run only once benches/bias_start.sp exists |
+
+Two simulations run at a time, each in a folder of its own under
+build/crossings/. Every run prints one line with all its figures and, for each
+figure that has a row in signoff/budlna.limits.toml or
+signoff/core.limits.toml, the row's bound and whether it holds there. Mismatch
+rows are left out, because each run is the nominal draw. The lines are kept in
+build/crossings/crossings.txt. The target fails when a run fails, prints no
+figure or cannot start because its deck is missing. A missed row is listed at
+the end and does not fail the target, so you see every crossing in one go.
+You can pick corners and benches, for example
+`make crossings CROSSINGS=slow_cold_bcs CROSSING_BENCHES="sparam noise"`.
+Testmode sets the pace at 4.5 to 6 minutes a run, so the whole target should
+take 20 to 25 minutes.
 
 ## Benches
 
