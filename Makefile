@@ -85,3 +85,11 @@ extract: layout
 	done
 
 signoff: extract
+
+# Run each block's shortest bench at the crossing corners, outside CI
+CROSSINGS ?= slow_cold_bcs fast_hot_bcs typical_wcs typical_bcs
+CROSSING_BENCHES ?= sparam noise input_stage compression testmode bias_start
+
+.PHONY: crossings
+crossings: cosim extract
+	python3 tools/crossings.py --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
