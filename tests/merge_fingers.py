@@ -68,12 +68,13 @@ record("M2 flipped finger", m2[1:4] == ["outn", "inn", "tail"] and value(m2, "ad
        f"{' '.join(m2[1:4])} ad={value(m2, 'ad')}")
 record("dummy kept", any(line.split()[1:5] == ["vss"] * 4 for line in text.splitlines() if len(line.split()) > 5),
        "a device with every terminal on vss")
-record("capacitor kept", "X6 outp outn cap_cmim l=10u w=10u" in text, "X6 line unchanged")
+record("capacitor named", "XC1 outp outn cap_cmim l=10u w=10u" in text, "X6 takes the schematic's name XC1")
 record("parasitic kept", "Cw0 outp vss 1.5e-15" in text, "Cw0 line unchanged")
 
 # Keep Magic's names without a schematic
 code, text = merge(EXTRACTED)
-record("names without schematic", code == 0 and device(text, "X0")[:2] == ["X0", "outp"], "first finger's name")
+record("names without schematic", code == 0 and device(text, "X0")[:2] == ["X0", "outp"]
+       and "X6 outp outn cap_cmim l=10u w=10u" in text, "first finger's name, capacitor unchanged")
 
 # Refuse bad inputs
 print("tests: missing and garbled netlists must fail", flush=True)

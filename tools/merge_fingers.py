@@ -12,6 +12,7 @@ import sys
 from collections import OrderedDict
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVE_MODELS = {"rppd": 3, "cap_cmim": 2}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -22,15 +23,28 @@ def number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
+def passive_key(fields):
+    """Return the model and nets of a kit resistor or capacitor line, or None."""
+    for model, count in PASSIVE_MODELS.items():
+        if len(fields) > count and fields[count + 1] == model:
+            nets = fields[1:count + 1]
+            return (model, tuple(sorted(nets[:2])), tuple(nets[2:]))
+    return None
+
+
 def schematic_names(path):
-    """Map the nets of each MOS device of the schematic to its name."""
+    """Map the nets of each device of the schematic to its name."""
     names = {}
     with open(path) as handle:
         for line in handle:
             fields = line.split()
-            if len(fields) > 5 and fields[0].upper().startswith("X") and fields[5] in MOS_MODELS:
+            if not fields or not fields[0].upper().startswith("X"):
+                continue
+            if len(fields) > 5 and fields[5] in MOS_MODELS:
                 name, drain, gate, source, bulk, model = fields[:6]
                 names.setdefault((model, gate, bulk, tuple(sorted((drain, source)))), []).append(name)
+            elif passive_key(fields):
+                names.setdefault(passive_key(fields), []).append(fields[0])
     return names
 
 
@@ -40,6 +54,11 @@ def merge(lines, names=None):
     groups = OrderedDict()
     for line in lines:
         fields = line.split()
+        if fields and fields[0].upper().startswith("X") and passive_key(fields):
+            # Take the schematic's name for a resistor or capacitor with the same nets
+            matches = (names or {}).get(passive_key(fields), [])
+            output.append(" ".join([matches[0]] + fields[1:]) if len(matches) == 1 else line)
+            continue
         if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS_MODELS:
             output.append(line)
             continue
