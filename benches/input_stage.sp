@@ -21,6 +21,13 @@ rsourcen driven inn 25
 * test current across M1, drain to source, in the sense of its channel noise
 itest cgp inp dc 0 ac 0
 
+* differential test currents at the drains
+* The CG and CS paths reach outp2 - outn2 with unequal weights, which these two runs measure.
+icgp 0 cgp dc 0 ac 0
+icgn 0 cgn dc 0 ac 0 180
+icsp 0 csp dc 0 ac 0
+icsn 0 csn dc 0 ac 0 180
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -39,6 +46,21 @@ alter @vdrivep[acmag]=0
 alter @vdriven[acmag]=0
 alter @itest[acmag]=1
 ac lin 17 6g 8g
-wrdata test_current.txt v(cgp) v(cgn) v(csp) v(csn)
+wrdata test_current.txt v(cgp) v(cgn) v(csp) v(csn) v(outp2) v(outn2)
+
+* Drive the CG drains differentially
+alter @itest[acmag]=0
+alter @icgp[acmag]=0.5
+alter @icgn[acmag]=0.5
+ac lin 17 6g 8g
+wrdata cg_injection.txt v(cgp) v(cgn) v(csp) v(csn) v(outp2) v(outn2)
+
+* Drive the CS drains differentially
+alter @icgp[acmag]=0
+alter @icgn[acmag]=0
+alter @icsp[acmag]=0.5
+alter @icsn[acmag]=0.5
+ac lin 17 6g 8g
+wrdata cs_injection.txt v(cgp) v(cgn) v(csp) v(csn) v(outp2) v(outn2)
 .endc
 .end

@@ -3,7 +3,9 @@
 * Each side has an input node (Lin, Cin and Gin to vss), a common-gate
 * transconductor from cgp to inp with its gate on the opposite input, a
 * common-source transconductor from inp to csp, and parallel R, L, C tanks
-* to vdd. The test appends every parameter.
+* to vdd. The gain stage sums g5 times the CG drain and g7 times the
+* opposite CS drain into a parallel R, L, C load, as M5 to M8 do. The test
+* appends every parameter.
 .subckt front_end inp inn cgp cgn csp csn outp2 outn2 vbcg vbgain vdd vss
 
 * input nodes
@@ -36,9 +38,19 @@ r3n csn vdd {r3}
 l3n csn vdd {l3}
 c3n csn vdd {c3}
 
+* gain stage
+g5 outn2 vss cgp vss {g5}
+g7 outn2 vss csn vss {g7}
+g6 outp2 vss cgn vss {g5}
+g8 outp2 vss csp vss {g7}
+r5p outp2 vdd {r5}
+l5p outp2 vdd {l5}
+c5p outp2 vdd {c5}
+r5n outn2 vdd {r5}
+l5n outn2 vdd {l5}
+c5n outn2 vdd {c5}
+
 * unused ports
-routp outp2 vdd 1k
-routn outn2 vdd 1k
 rvbcg vbcg vss 1k
 rvbgain vbgain vss 1k
 .ends front_end
