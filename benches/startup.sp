@@ -1,11 +1,10 @@
-budlna start-up after a supply cycle, and output ripple with no input
+budlna start-up from the zero-current state of its bias core, and output ripple with no input
 
 .include ../circuits/budlna.sp
 .include bench_balun.sp
 
-* supply: on, down to zero, then a 1 us ramp back up
-* The transient's own operating point at t = 0 is the reference current.
-vsup sup 0 pwl(0 {vdd} 100n {vdd} 150n 0 350n 0 1.35u {vdd})
+* supply held up throughout
+vsup sup 0 {vdd}
 rsup sup vdd 0.5
 
 * pins in normal mode, LNA enabled
@@ -22,23 +21,41 @@ xdut inp inn outp outn en start rst_n clk vth pass done count0 count1 count2 cou
 xbo o2 0 outp outn bench_balun ratio=1.414
 rload o2 0 50
 
+* reference bias block on its own supply, started at its operating point
+* The co-simulated sequencer allows one analysis a deck, so this copy stands in for the
+* operating point that a separate op run would give.
+vrefsup refsup 0 {vdd}
+rrefsup refsup refvdd 0.5
+rrefen refvdd refen 1k
+xref refvdd 0 refen refcg refgain refbuf refsink refdet bias
+
+* Start the IP's bias core from its zero-current state and guide the reference copy to its
+* running state. Without uic the initial conditions hold only for the transient's own
+* operating point, and the core is free from t = 0.
+.nodeset v(xref.ncore)=0.55 v(xref.pcore)={vdd-0.65}
+.ic v(xdut.xbias.ncore)=0 v(xdut.xbias.pcore)={vdd}
+
 .option method=gear reltol=1e-4
-.save i(vsup) v(outp) v(outn) v(vdd)
-.tran 10p 1.7u 0 10p
+.save i(vsup) v(outp) v(outn) v(xdut.xbias.degen) v(xref.degen)
+.tran 20p 400n 0 20p
 
 .control
+echo "startup: transient from the zero-current state, 400 ns"
 run
 
-* supply current at the operating point and after the ramp
-meas tran current_op_a avg i(vsup) from=50n to=100n
-meas tran current_end_a avg i(vsup) from=1.6u to=1.7u
-let current_ratio=current_end_a/current_op_a
-let op_current_ma=-current_op_a*1e3
+* core current of the IP against the reference copy, and the IP's supply current
+meas tran degen_start find v(xdut.xbias.degen) at=0
+meas tran degen_end avg v(xdut.xbias.degen) from=350n to=400n
+meas tran degen_ref avg v(xref.degen) from=350n to=400n
+meas tran supply_end_a avg i(vsup) from=350n to=400n
+let current_ratio=degen_end/degen_ref
+let start_ratio=degen_start/degen_ref
+let end_current_ma=-supply_end_a*1e3
 
 * ripple of both outputs over the last 20 ns
-meas tran outp_pp pp v(outp) from=1.68u to=1.7u
-meas tran outn_pp pp v(outn) from=1.68u to=1.7u
+meas tran outp_pp pp v(outp) from=380n to=400n
+meas tran outn_pp pp v(outn) from=380n to=400n
 let ripple_mv=1e3*max(outp_pp,outn_pp)
-print current_ratio op_current_ma ripple_mv
+print current_ratio start_ratio end_current_ma ripple_mv
 .endc
 .end
