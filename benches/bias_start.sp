@@ -12,6 +12,7 @@ ren vddload en 1k
 xdut vdd 0 en vbcg vbgain vbbuf vbsink vbdet bias
 
 * vbcg: gate-bias lines of M1/M2 and M3/M4, with their coupling capacitors and devices
+* The lines carry the second cut of the input stage (M1 150 um, M3 450 um), the heavier load.
 xrb1 g1 vbcg 0 rppd w=0.5u l=2.8u
 xrb2 g2 vbcg 0 rppd w=0.5u l=2.8u
 xrb3 g3 vbcg 0 rppd w=0.5u l=2.8u

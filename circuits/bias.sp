@@ -6,12 +6,12 @@
 * The core devices are the input devices' own kind (L = 0.13u, 2u fingers), so I0 holds their gm
 * against the bias resistor. Cascodes of L = 0.5u keep both core devices near 0.2 V of VDS,
 * because at L = 0.13u a VDS step of 0.1 V moves the current by several percent.
-XMref nref ncore vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ unit device, I0 near 38 uA
+XMref nref ncore vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ unit device, I0 near 35 uA at typical
 XMcref ncore ncore nref vss sg13_lv_nmos w=32u l=0.5u ng=16
 XMwide nwide ncore degen vss sg13_lv_nmos w=16u l=0.13u ng=8 $ four units, K = 4
 XMcwide pcore ncore nwide vss sg13_lv_nmos w=128u l=0.5u ng=64 $ four times XMcref
 XRdegen degen vss vss rppd w=1u l=8u $ 2.1 kOhm
-XMpref ncore pcore vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ mirror unit is one 4u finger at I0/4; L = 2u for low supply pull
+XMpref ncore pcore vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ mirror unit is one 4u finger at I0/4; L = 2u halves the supply dependence of I0
 XMpdiode pcore pcore vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ same as XMpref
 
 * start-up
@@ -44,8 +44,9 @@ XRt5 t4 t5 vss rppd w=1u l=4.2u
 XRt6 t5 target vss rppd w=1u l=4.2u
 
 * vbcg replica, drain near vdd like M1 and M3
-* The replica runs at VDS = vdd - 0.22 V, so it follows the supply as the input devices do;
-* a diode-connected replica at VDS = VGS left gm3 7% low at slow_cold from DIBL alone.
+* The replica drain sits about 0.26 V below vdd, so its VDS follows the supply as that of the
+* input devices does. A diode-connected replica at VDS = VGS left gm3 7% low at slow_cold from
+* DIBL alone.
 XRd1 vdd d1 vss rppd w=1u l=4.2u $ two units against six, so the replica carries about 3 I0
 XRd2 d1 cg_drain vss rppd w=1u l=4.2u
 XMcgreplica cg_drain vbcg cg_source vss sg13_lv_nmos w=12u l=0.13u ng=6 $ M1 density at 2u fingers
@@ -64,7 +65,7 @@ XMinb pull target sourceb vss sg13_lv_nmos w=16u l=1u ng=8
 XMpull pull pull vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 $ wide, so XMinb keeps its VDS at slow_cold
 XMturn sink pull vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8
 XMsink sink sink vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMdown vbcg sink vss vss sg13_lv_nmos w=32u l=0.5u ng=16 $ sixteen times XMinb, 8 I0 at balance
+XMdown vbcg sink vss vss sg13_lv_nmos w=32u l=0.5u ng=16 $ sixteen times the XMinb current, 8 I0 at balance
 
 * vbcg feed and enable
 * The feed matches XMdown at balance and charges the gate-bias lines at enable.
