@@ -68,9 +68,14 @@ XMsink sink sink vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMdown vbcg sink vss vss sg13_lv_nmos w=32u l=0.5u ng=16 $ sixteen times the XMinb current, 8 I0 at balance
 
 * vbcg feed and enable
-* The feed matches XMdown at balance and charges the gate-bias lines at enable.
+* The feed matches XMdown at balance and charges the gate-bias lines at enable. While vbcg is
+* off, the feed flows into a dummy diode, so that its drain stays near 0.5 V; letting it rise
+* to vdd coupled 65 mV into pcore through the feed's gate and disturbed every bias output for
+* about 200 ns.
 XMcgfeed cg_feed pcore vdd vdd sg13_lv_pmos w=128u l=2u ng=32 $ 8 I0
 XMcgswitch vbcg disable cg_feed vdd sg13_lv_pmos w=64u l=0.13u ng=32 $ wide, so that its drop leaves the feed in saturation
+XMcgdump cg_feed disable cg_dump vss sg13_lv_nmos w=16u l=0.13u ng=8
+XMcgdiode cg_dump cg_dump vss vss sg13_lv_nmos w=24u l=0.13u ng=12 $ near the replica density, so cg_dump sits near vbcg
 XMcgoff vbcg disable vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XCcg vbcg vss cap_cmim w=50u l=50u $ 3.75 pF holds the servo stable with a light load
 
@@ -117,6 +122,7 @@ Cw_sourceb sourceb vss 3f
 Cw_pull pull vss 5f
 Cw_sink sink vss 10f
 Cw_cg_feed cg_feed vss 5f
+Cw_cg_dump cg_dump vss 5f
 Cw_vbcg vbcg vss 30f
 Cw_vbgain vbgain vss 30f
 Cw_vbdet vbdet vss 20f
