@@ -93,7 +93,7 @@ XCdet vbdet vss cap_cmim w=20u l=20u $ 0.6 pF
 
 * vbsink replica, mostly Iv
 XMsinkfixed vbsink pcore vdd vdd sg13_lv_pmos w=4u l=2u ng=1 $ one unit of I0
-XMsinkflat vbsink vgs_mirror vdd vdd sg13_lv_pmos w=24u l=2u ng=6 $ six units of Iv hold the buffer current within 9% over the corners
+XMsinkflat vbsink vgs_mirror vdd vdd sg13_lv_pmos w=24u l=2u ng=6 $ six units of Iv hold the tail current within 9% over the corners at a fixed drain voltage
 XMsinkreplica vbsink vbsink vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 $ buffer current-source density at one 2.5u finger
 XCsink vbsink vss cap_cmim w=20u l=20u $ 0.6 pF
 
