@@ -8,7 +8,7 @@ RTL = rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 .PHONY: all cosim top test signoff pending clean noise-table
 
-all: cosim
+all: cosim extract
 
 # Build the co-simulated sequencer
 cosim: build/sequencer.vvp
@@ -18,12 +18,13 @@ build/sequencer.vvp: $(RTL)
 	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
 
 # Run the whole circuit at the typical corner
-top: cosim
+top: cosim extract
 	$(SIGNOFF) sim signoff/budlna.toml top --corner typical
 
 # Run every check of every configuration
 test: cosim
 	bash tests/run
+	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory signoff
 
 signoff: cosim
@@ -44,7 +45,7 @@ clean:
 
 # Print the per-device noise split at typical and slow_hot
 NOISE_CORNERS ?= typical slow_hot
-noise-table: cosim
+noise-table: cosim extract
 	@for corner in $(NOISE_CORNERS); do \
 	  echo "== noise split at $$corner (schematic)"; \
 	  $(SIGNOFF) sim signoff/budlna.toml noise --corner $$corner | head -n 1 || exit 1; \
@@ -56,7 +57,7 @@ PYTHON_EXE ?= python3
 LAYOUTS = $(sort build/layout/lna_input.gds build/layout/bias.gds $(wildcard build/layout/*.gds))
 
 .PHONY: rules
-rules:
+rules: layout
 	$(PYTHON_EXE) tools/rules.py $(LAYOUTS)
 
 # Draw the core from its netlists
@@ -79,7 +80,7 @@ signoff: layout
 # into one instance with m, which simulates the same as the fingers apart.
 .PHONY: extract
 extract: layout
-	$(SIGNOFF) extract signoff/core.toml $(CORE)
+	$(SIGNOFF) extract layout/extract.toml $(CORE)
 	@for cell in $(CORE); do \
 	  python3 tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice circuits/$$cell.sp || exit 1; \
 	done
