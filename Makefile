@@ -47,7 +47,7 @@ clean:
 NOISE_CORNERS ?= typical slow_hot
 noise-table: cosim extract
 	@for corner in $(NOISE_CORNERS); do \
-	  echo "== noise split at $$corner (schematic)"; \
+	  echo "== noise split at $$corner (extracted core)"; \
 	  $(SIGNOFF) sim signoff/budlna.toml noise --corner $$corner | head -n 1 || exit 1; \
 	  python3 tools/noise_table.py build/signoff/budlna.sim.noise/spec/noise/$$corner/noise_split.raw || exit 1; \
 	done

@@ -3,21 +3,20 @@
 .subckt front_end inp inn cgp cgn csp csn outp2 outn2 vbcg vbgain vdd vss
 
 * input shunt inductors
-* Lin is the DC path of M1/M2 and tunes out about 0.7 pF of input node
-xlinp inp vss inductor ind=0.75n
-xlinn inn vss inductor ind=0.75n
+* Lin is the DC path of M1/M2 and resonates the 1.8 pF of the extracted input node
+xlinp inp vss inductor ind=0.375n
+xlinn inn vss inductor ind=0.375n
 
 * input stage with its tuned loads
 xin inp inn cgp cgn csp csn vbcg vdd vss lna_input
-xl1p vdd cgp inductor ind=3.0n
-xl1n vdd cgn inductor ind=3.0n
-* L3 = 0.6 L1 keeps Z3/Z1 equal to R3/R1 at every frequency
-xl3p vdd csp inductor ind=1.8n
-xl3n vdd csn inductor ind=1.8n
+xl1p vdd cgp inductor ind=2.29n
+xl1n vdd cgn inductor ind=2.29n
+xl3p vdd csp inductor ind=0.843n
+xl3n vdd csn inductor ind=0.843n
 
 * gain stage with its tuned loads
 xgain cgp cgn csp csn outp2 outn2 vbgain vdd vss lna_gain
 * L5 tunes the gain-stage outputs above the input-stage peak, which flattens the band
-xl5p vdd outp2 inductor ind=1.4n
-xl5n vdd outn2 inductor ind=1.4n
+xl5p vdd outp2 inductor ind=1.446n
+xl5n vdd outn2 inductor ind=1.446n
 .ends front_end

@@ -8,9 +8,9 @@ XM9 vdd g9 outp vss sg13_lv_nmos w=128u l=0.13u ng=64
 XM10 vdd g10 outn vss sg13_lv_nmos w=128u l=0.13u ng=64
 
 * tail current sources
-* 50 fingers of 2.6 um are 5/6 of the vbsink replica's load, so about 3.1 mA
-XM11 outp vbtail vss vss sg13_lv_nmos w=130u l=0.13u ng=50
-XM12 outn vbtail vss vss sg13_lv_nmos w=130u l=0.13u ng=50
+* 42 fingers of 2.6 um at the vbsink replica's density carry about 2.6 mA
+XM11 outp vbtail vss vss sg13_lv_nmos w=109.2u l=0.13u ng=42
+XM12 outn vbtail vss vss sg13_lv_nmos w=109.2u l=0.13u ng=42
 
 * gate coupling and bias
 * 1.5 pF is large against the 0.12 pF of the bootstrapped gate of M9

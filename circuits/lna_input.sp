@@ -3,34 +3,36 @@
 .subckt lna_input inp inn cgp cgn csp csn vbcg vdd vss
 
 * common-gate pair, capacitor cross-coupled
-* 48 fingers of 2 um carry about 1 mA at the replica density, and gm1 (1 + A) + gmb
-* with Lin sets the input match
-XM1 cgp g1 inp vss sg13_lv_nmos w=96u l=0.13u ng=48
-XM2 cgn g2 inn vss sg13_lv_nmos w=96u l=0.13u ng=48
-* Cx is about ten times Cgs1, so the gate sees 0.9 of the opposite input
-XCX1 inn g1 cap_cmim w=28u l=28u
-XCX2 inp g2 cap_cmim w=28u l=28u
+* 80 fingers at the vbcg density carry 1.7 mA, so gm1 (1 + A) + gmb with Lin's loss matches 25 Ohm a side
+XM1 cgp g1 inp vss sg13_lv_nmos w=160u l=0.13u ng=80
+XM2 cgn g2 inn vss sg13_lv_nmos w=160u l=0.13u ng=80
+XCX1 inn g1 cap_cmim w=27.8u l=27.8u $ 1.2 pF, about four times Cgs1 of the extracted fingers
+XCX2 inp g2 cap_cmim w=27.8u l=27.8u
 
 * common-source pair, each with its own coupling capacitor
-* W3 = 3.33 W1 at the same density, so gm3/gm1 tracks at every corner
-* the ratio is above 2.5 because the CS channel noise sets NF (gamma about 0.93)
-XM3 csp g3 vss vss sg13_lv_nmos w=320u l=0.13u ng=160
-XM4 csn g4 vss vss sg13_lv_nmos w=320u l=0.13u ng=160
-* 3.7 pF against about 0.4 pF of Cgs3 keeps the coupling ratio near 0.9
-XCC3 inp g3 cap_cmim w=50u l=50u
-XCC4 inn g4 cap_cmim w=50u l=50u
+* 208 fingers carry 4.5 mA for gm3 near 55 mS; M3/M4 set the largest share of F - 1
+XM3 csp g3 vss vss sg13_lv_nmos w=416u l=0.13u ng=208
+XM4 csn g4 vss vss sg13_lv_nmos w=416u l=0.13u ng=208
+XCC3 inp g3 cap_cmim w=77u l=77u $ 8.9 pF keeps 0.9 of the input on the gate against the extracted Cgs3
+XCC4 inn g4 cap_cmim w=77u l=77u
+
+* Cgd3 neutralisation
+* The cross-coupled 0.2 pF cancels most of the Miller current of Cgd3 into the
+* input node, which otherwise loads the match and returns M3's noise to it.
+XCN3 csn g3 cap_cmim w=11.5u l=11.5u
+XCN4 csp g4 cap_cmim w=11.5u l=11.5u
 
 * gate bias from vbcg
-* 1.5 kOhm keeps the enable recharge of Cc3 near 5 ns
+* 1.5 kOhm keeps the enable recharge of the coupling capacitors within SETTLE
 XRB1 g1 vbcg vss rppd w=0.5u l=2.8u
 XRB2 g2 vbcg vss rppd w=0.5u l=2.8u
 XRB3 g3 vbcg vss rppd w=0.5u l=2.8u
 XRB4 g4 vbcg vss rppd w=0.5u l=2.8u
 
 * drain loads, in parallel with the off-core L1 and L3
-* R3 = 0.6 R1 with L3 = 0.6 L1, so gm3 Z3 = 2 gm1 Z1 across the band
-XR1P cgp vdd vss rppd w=4u l=4.5u
-XR1N cgn vdd vss rppd w=4u l=4.5u
-XR3P csp vdd vss rppd w=5u l=3.4u
-XR3N csn vdd vss rppd w=5u l=3.4u
+* Both tanks peak near 6.3 GHz, below the gain stage's rising response, so the chain is flat across the band
+XR1P cgp vdd vss rppd w=4u l=10.9u $ 720 Ohm
+XR1N cgn vdd vss rppd w=4u l=10.9u
+XR3P csp vdd vss rppd w=5u l=11.8u $ 620 Ohm; the CS drain carries 0.9 pF, so M3's output and L3's loss damp this tank
+XR3N csn vdd vss rppd w=5u l=11.8u
 .ends lna_input
