@@ -5,8 +5,8 @@
 * summing devices
 * The CS side is wider because the CS drain carries about three times the
 * capacitance of the CG drain, so its tank gives less voltage per unit of M1
-* noise current. 30 against 25 fingers weighs the two paths so that M1's noise
-* cancels at the outputs. Both together carry the budget's 2 mA a side.
+* noise current. 30 against 25 fingers weighs the CS path 1.19 times the CG
+* path at the outputs. Both together carry the budget's 2 mA a side.
 XM5 outn2 g5 vss vss sg13_lv_nmos w=50u l=0.13u ng=25
 XM7 outn2 g7 vss vss sg13_lv_nmos w=60u l=0.13u ng=30
 XM6 outp2 g6 vss vss sg13_lv_nmos w=50u l=0.13u ng=25
