@@ -3,10 +3,11 @@ Design review
 
 The faults below were found in the architecture by reading and hand
 calculation against the specification, before any circuit was drawn, and a
-second set of cases was raised later against the same plan. Each fault is
-stated in the terms of this design, with the run that now covers it and
-whether that run exists in this tree. Figures quoted here come from the
-schematic runs named in the README.
+second set of cases was raised later against the same plan. The first circuit
+was then measured, the plan revised, and the revision read again. Each fault
+is stated in the terms of this design, with the run that now covers it and
+whether that run exists in this tree. Figures quoted here come from the runs
+named in the README, on the schematic unless the extracted core is named.
 
 Faults of the first review
 --------------------------
@@ -132,7 +133,8 @@ Cases of the second review
        schematics, so wiring on the input node would not move NF.
      - A configuration of kind analog for the drawn core (lna_input and bias),
        with sparam, noise and the model comparison on its extracted netlist.
-     - not built yet, listed in signoff/pending
+     - built: signoff/core.toml, and every bench of signoff/budlna.toml runs
+       on the extracted core; the model comparison is not built yet
    * - 2
      - Nothing checks the cancelling condition, and NF rewards breaking it.
      - The Python operating-point measurement, holding Zin and
@@ -151,3 +153,181 @@ Cases of the second review
        whenever no test runs, so the path from en is combinational.
      - fixed in the design; its check in the sequencer bench with clk stopped
        is not built yet
+
+Findings on the measured first circuit
+--------------------------------------
+
+The first whole circuit was measured on its schematic at 7 GHz and typical
+unless a band is named. Each finding is fixed in the second cut or kept open
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The input stage sat off its design point: Zin was 36 - j20 Ohm
+       differential, capacitive across the band, resonating near 5.5 GHz, and
+       gm1 (1 + A) + gmb was about 25 mS a side against 40 mS.
+     - serious
+     - M1 is 160 um at 1.7 mA and Lin is chosen on the extracted input node
+       (1.8 pF a side, Lin 0.375 nH).
+     - operating_zin row; s11 row
+   * - F2
+     - Noise cancelling was not met: k read 0.26 from node responses, and M1/M2
+       still added 0.13 to F.
+     - serious
+     - k is measured at the gain-stage outputs, where the noise cancels. The
+       landed cut holds k at 0.4 by choice (see D3).
+     - operating_k row; make noise-table
+   * - F3
+     - F - 1 = 1.66 at typical, led by M3/M4 (0.68), the gain stage, R1 and
+       M1/M2; NF worst at the 6 GHz edge.
+     - serious
+     - The per-device table is a make target, kept at typical and slow_hot on
+       the extracted core in doc/noise_split.txt.
+     - nf row (pending)
+   * - F4
+     - gm3 fell 14% at slow_hot, because vbcg mixed in a VGS/R current.
+     - serious
+     - vbcg comes from a constant-gm core of input-stage devices through a
+       replica servo; gm3 R holds within 3% at every corner.
+     - nf row at slow_hot; bias operating points (doc/failures.rst)
+   * - F5
+     - The band was centred low, with 3.4 dB of S21 tilt.
+     - serious
+     - The input-stage tanks peak below the band and the gain stage rises
+       across it. The extracted core still droops at 8 GHz (see D4).
+     - s21 row (pending)
+   * - F6
+     - The startup row could not fail, because a supply ramp starts the loop.
+     - serious
+     - Both start-up benches hold the core at zero current by initial
+       conditions and release it; the missing injector is a planted fault.
+     - startup and bias_startup rows; fault no_startup_injector
+   * - F7
+     - Raising the currents alone overmatched the input through the Miller
+       loading of Cgd3 and returned M3's noise to the input.
+     - serious
+     - Cross-coupled cap_cmim of 0.2 pF neutralise Cgd3; mu holds at
+       fast_cold.
+     - s11 and mu rows
+
+Review of the revised budget
+----------------------------
+
+The revised input stage, bias and budgets were read by hand calculation
+against the specification before the second cut was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Match: 25 mS of input conductance against 40 mS.
+     - serious
+     - As F1.
+     - operating_zin, s11
+   * - C2
+     - Cancelling: k 0.65 off resonance.
+     - serious
+     - As F2; the measured k includes the Lin loss and the node susceptance.
+     - operating_k
+   * - C3
+     - NF: F - 1 = 1.66, 5.35 dB at slow_hot.
+     - serious
+     - Second cut; NF is still missed (see D4).
+     - nf, nf_mismatch (pending)
+   * - C4
+     - gm over temperature.
+     - serious
+     - As F4.
+     - nf at slow_hot
+   * - C5
+     - Band centre low, tilt 3.4 dB.
+     - serious
+     - As F5.
+     - s21 (pending)
+   * - C6
+     - Start-up not shown.
+     - serious
+     - As F6.
+     - startup, bias_startup, planted fault
+   * - C7
+     - The revised noise budget reads 4.5 to 4.85 dB extracted at slow_hot.
+     - serious
+     - Confirmed by the extracted core (4.69 dB at slow_hot), see D4.
+     - nf (pending)
+   * - C8
+     - Buffer current at 2.4 mA could fall below the 2.2 mA that P1dB needs.
+     - serious
+     - The buffer runs at 2.6 mA; its tail reads 15% low at slow_hot.
+     - p1db row
+   * - C9
+     - k and Zin move with the rppd spread, so a flat k check fails.
+     - minor
+     - The rows hold the design's point with the spread.
+     - operating_zin, operating_k
+   * - C10
+     - Miller loading of the wider CS pair.
+     - serious
+     - As F7.
+     - s11, mu
+
+Changes found while re-centring
+-------------------------------
+
+These change the plan and were read again against the specification with
+the runs that show them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The schematic under-reads gate capacitance: a finger inside a
+       multi-finger device carries about 25% less than the single fingers that
+       Magic extracts, so the extracted core read S21 4.6 dB below the
+       schematic at 7 GHz.
+     - serious
+     - The design is tuned on the extracted core. The whole IP's benches run
+       on it, with the fingers of each device joined by m for run time
+       (identical figures in a scratch comparison).
+     - every row of signoff/budlna.toml; tests/merge_fingers.py
+   * - D2
+     - The CS drain carries about three times the capacitance of the CG drain
+       on the extracted core, so equal tank RC and equal gain-stage weights
+       cannot both hold.
+     - serious
+     - The CS-side gain devices are 1.2 times the CG side, and k is measured
+       where the paths combine.
+     - operating_k
+   * - D3
+     - Full cancelling (M1/M2 at 0.05 of F) costs 0.6 dB of NF at slow_hot on
+       the extracted core, because M3's share grows faster than M1's falls.
+     - serious
+     - The landed cut keeps k at 0.4 and M1/M2 at 0.11 to 0.19 of F, the
+       lower NF of the two. This departs from the plan and is listed.
+     - operating_k; make noise-table; signoff/pending
+   * - D4
+     - NF and S21 miss at slow_hot after extraction (4.69 dB and 12.4 dB),
+       and P1dB caps the centre gain.
+     - serious
+     - Three attempts are recorded in doc/failures.rst; both rows stay
+       pending with their best figures.
+     - nf, s21 rows (pending)

@@ -107,3 +107,177 @@ The vbdet replica was an L = 0.13 um device while the detector pair is
 L = 1 um, so the pair ran far above its intended current and det sat near
 vdd. The replica now has the pair's length and density, and the shift reads
 330 mV at typical.
+
+Noise split counted resistors twice
+-----------------------------------
+
+The first per-device table of the noise bench summed to more than the F - 1
+that the bench itself reports (1.98 against 1.54 at 7 GHz, typical). ngspice
+writes a resistor's total noise and its thermal part under two names, and the
+table took both. tools/noise_table.py now keeps only the totals, and its sum
+equals the bench's F - 1 to three decimals.
+
+Multi-finger devices under-read gate capacitance
+------------------------------------------------
+
+The first extraction of the re-sized input stage read S21 at 7 GHz 4.6 dB
+below its schematic (9.8 dB against 14.4 dB, sparam at typical). Magic writes
+each gate finger as a device of its own, and the kit model of a single 2 um
+finger carries more overlap capacitance than the same finger inside a
+multi-finger device. In a scratch deck at 0.52 V of gate, one finger read
+2.95 fF of gate capacitance, a 20 um single finger 3.03 fF per 2 um, and a
+10-finger or 100-finger device only 2.16 to 2.23 fF per finger. The extracted
+input node then carried 1.82 pF a side and the CS drain 0.93 pF, against 1.3
+and 0.67 pF on the schematic. The design is now tuned on the extracted core,
+and the schematic sizes only set the layout.
+
+Per-finger netlists too slow for the transient benches
+------------------------------------------------------
+
+The extracted lna_input held 606 finger devices and the bias 164, and one
+.sp run of the whole IP took 14 s against 1 s on the schematic. The top and
+testmode benches would have exceeded the CI time. tools/merge_fingers.py joins
+the fingers of each device into one instance with m = fingers and the mean
+junction areas, which keeps every finger's own model. It read the same S21,
+S11 and cancelling ratio as the finger-by-finger netlist to the printed digits
+(scratch .ac deck at typical), in 1.0 s against 12.7 s.
+
+Cancelling ratio measured at the drains
+---------------------------------------
+
+The first operating-point measurement took k at the input-stage drains. Once
+the CS-side gain devices were made wider than the CG-side ones, the two paths
+reached the gain-stage outputs with unequal weights, and the drain ratio no
+longer told where M1's noise cancels. The measurement now finds both path
+weights from two differential drain injections and reports k at outp2 - outn2.
+
+Resistor edits lost in the tuning runs
+--------------------------------------
+
+The first round of tuning runs on the extracted core edited the tank resistors
+by pattern, and the pattern missed the rppd lines, whose model name stands
+after the bulk node. R1 and R3 stayed at 309 and 190 Ohm through those runs.
+The runs after the fix found that larger tank resistors raise both the band
+edges and the noise margin at slow_hot (S21 least 13.25 dB, NF worst 4.75 dB
+with 800 and 500 Ohm, against 12.35 and 5.43 dB with 309 and 190 Ohm).
+
+Constant gm from the wrong device
+---------------------------------
+
+With the second-cut input devices, gm3 read 13% low at slow_cold and
+slow_hot and 13% high at fast_cold (operating points of the whole IP,
+schematic), and with I0 alone it fell 28% at slow_cold. The constant-gm core
+used L = 0.5 um devices, and its property does not carry over to the
+L = 0.13 um input devices. The core is now built from input devices of the
+same length and finger, and gm3 moves only with the bias resistor (gm3 R
+within 3% of typical at every corner).
+
+Short-channel core at unequal VDS
+---------------------------------
+
+The first L = 0.13 um core moved gm3 by 25% either way. Its two devices sat at
+0.53 V and 0.44 V of VDS, and the VDS dependence of short devices shifted the
+threshold by a good part of the 75 mV across the degeneration resistor. L = 0.5 um
+cascodes now hold both core devices near 0.2 V.
+
+Diode replica against devices near vdd
+--------------------------------------
+
+gm3 was 7.4% lower at slow_cold than a replica at the same VDS gave, because
+the diode-connected replica sat at VDS = VGS while M1 and M3 sit near vdd.
+The replica drain is now held 0.26 V below vdd by a servo amplifier that
+compares it with I0 through matched rppd units.
+
+Servo amplifier faults
+----------------------
+
+The first servo pair ran in triode with 2 um PMOS loads, an L = 0.26 um pair
+left a 38 mV offset from unequal VDS, and uncascoded tails ran 20% above I0/2.
+The pair is now L = 1 um with wider loads and cascoded tails. At enable the
+replica drain sits at vdd, the pair's device on that side went into triode,
+and vbcg charged at 120 uA instead of 420 uA, so a fixed 8 I0 feed now
+charges vbcg and the servo only pulls down. A 10 uA step first overshot 135%
+with the gate-bias lines and oscillated without them, because the lines look
+like 375 Ohm at high frequency. 4 kOhm of pair degeneration, L = 0.5 um mirrors
+and 3.75 pF on vbcg damp it at all four corners.
+
+Feed kick at disable
+--------------------
+
+The testmode settling time rose to 73.5 ns at typical and 94.4 ns at
+slow_hot. At disable the switched-off feed drain rose to vdd and coupled
+65 mV into pcore, and every bias output recovered over about 200 ns. The feed
+now flows into a dummy diode while vbcg is off, and settle_ns reads 57.8 ns
+and 52.2 ns (schematic, first-cut signal path).
+
+Start-up bench with one analysis
+--------------------------------
+
+An operating point followed by a transient failed with "This VVP simulation
+has already run", and a second budlna in the same deck failed on the
+co-simulator's input counts. The startup bench therefore compares the IP's
+bias, held at zero current and released, with a separate bias block on its
+own supply that starts in its operating state.
+
+Buffer tail against its diode replica
+-------------------------------------
+
+The buffer tail current reads 15.4% low at slow_hot and 16.2% high at
+fast_cold, because M11 sits at VDS = outp, which follows vdd, while its
+replica sits at VGS. M11/M12 and the replica at L = 0.26 um gave 13.7% and
+14.6% in a trial. This is not changed, and P1dB holds at slow_cold with it.
+
+Drawn core wiring
+-----------------
+
+The first extraction gave 220 fF from csp to vss and 66 fF from cgp to inp,
+because every drain and source finger rose on a long Metal2 strip to the
+wiring channel, side by side. Local Metal3 bars below the active area with one
+stub per terminal brought these to 113 fF and 28 fF. With one track order in
+every channel the p nets carried 7 to 10% more wiring than the n nets, so the
+halves of the track order now swap from one channel to the next. XRcgloss
+(rppd 0.25 um long) was below the kit's 0.5 um minimum, which the PCell
+clamps without notice, so the layout script refuses such a resistor and the
+netlist now uses 0.5 um.
+
+Noise figure out of reach
+-------------------------
+
+NF on the extracted core misses 4.5 dB at slow_hot in every cut tried. Three
+attempts are recorded, each tuned on the extracted core with the per-device
+table in the loop (sparam and noise benches at typical and slow_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - NF worst, typical
+     - NF worst, slow_hot
+     - S21 least
+   * - 1
+     - The plan's second-cut sizes (M1 150 um, M3 450 um, Cgd3 neutralised,
+       equal gain-stage weights) with Lin at 0.40 nH and the first cut's tanks
+     - 5.34 dB
+     - not run
+     - 8.3 dB (typical)
+   * - 2
+     - Cascoded M3/M4 (cascode 0.4 to 0.8 of W3), neutralisation dropped,
+       inductors and weights retuned, tank resistors held at 309 and 190 Ohm
+     - 5.15 dB
+     - not run
+     - 12.6 dB (typical)
+   * - 3
+     - Tanks staggered below the gain stage, CS-side gain devices 1.2 times
+       the CG side, tank resistors raised to 720 and 620 Ohm (the landed cut)
+     - 4.15 dB
+     - 4.69 dB
+     - 12.42 dB (slow_hot)
+
+The CS pair alone is 0.56 to 0.99 of F - 1 (make noise-table), near its bound
+of gamma / (gm3 Rs), because the extracted fingers carry 2.4 fF of overlap
+each and gm3 at 4.5 mA is only about 55 mS. With full cancelling (the M1/M2
+share held at 0.05), the same search read 4.69 dB at typical and 5.28 dB at
+slow_hot, so the landed cut cancels M1's noise only partly (k = 0.4 at the
+outputs) and keeps 0.11 to 0.19 of F from M1/M2. Current does not close the
+gap within 30 mW.
