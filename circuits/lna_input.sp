@@ -13,8 +13,8 @@ XCX2 inp g2 cap_cmim w=27.8u l=27.8u
 * 208 fingers carry 4.5 mA for gm3 near 55 mS; M3/M4 set the largest share of F - 1
 XM3 csp g3 vss vss sg13_lv_nmos w=416u l=0.13u ng=208
 XM4 csn g4 vss vss sg13_lv_nmos w=416u l=0.13u ng=208
-XCC3 inp g3 cap_cmim w=77u l=77u $ 8.9 pF keeps 0.9 of the input on the gate against the extracted Cgs3
-XCC4 inn g4 cap_cmim w=77u l=77u
+XCC3 inp g3 cap_cmim w=75u l=75u $ 8.4 pF, the kit's largest single MIM, keeps 0.9 of the input on the gate against the extracted Cgs3
+XCC4 inn g4 cap_cmim w=75u l=75u
 
 * Cgd3 neutralisation
 * The cross-coupled 0.2 pF cancels most of the Miller current of Cgd3 into the
@@ -33,6 +33,6 @@ XRB4 g4 vbcg vss rppd w=0.5u l=2.8u
 * Both tanks peak near 6.3 GHz, below the gain stage's rising response, so the chain is flat across the band
 XR1P cgp vdd vss rppd w=4u l=10.9u $ 720 Ohm
 XR1N cgn vdd vss rppd w=4u l=10.9u
-XR3P csp vdd vss rppd w=5u l=11.8u $ 620 Ohm; the CS drain carries 0.9 pF, so M3's output and L3's loss damp this tank
-XR3N csn vdd vss rppd w=5u l=11.8u
+XR3P csp vdd vss rppd w=5u l=3.6u $ 200 Ohm damps the CS tank, which at 620 Ohm oscillated near 5.9 GHz at fast_cold
+XR3N csn vdd vss rppd w=5u l=3.6u
 .ends lna_input

@@ -281,3 +281,17 @@ share held at 0.05), the same search read 4.69 dB at typical and 5.28 dB at
 slow_hot, so the landed cut cancels M1's noise only partly (k = 0.4 at the
 outputs) and keeps 0.11 to 0.19 of F from M1/M2. Current does not close the
 gap within 30 mW.
+
+Oscillation at fast_cold
+------------------------
+
+The top bench read 12.1 dB of 7 GHz gain at fast_cold against 17.2 dB from the
+compression bench at the same corner, and the input swung 0.43 V peak to peak
+under a -25 dBm tone. A scratch transient at fast_cold with the tone, the
+clock and en raised at 30 ns oscillated near 5.9 GHz within 260 ns, while the
+.sp benches and the startup bench saw nothing. The CS tank, with 620 Ohm of
+rppd on 0.9 pF, sat just above 5.9 GHz, where its inductive drain impedance
+and the Miller path through Cgd3 and the neutralising capacitors give the
+input a negative resistance. R3 is now 200 Ohm. The same transient then
+settles (0.016 V peak to peak at the input), and NF and S21 moved by less than
+0.07 dB at typical, slow_hot and fast_cold (sparam and noise benches).
