@@ -3,6 +3,10 @@ budlna input stage match and cancelling ratio from node responses
 .include ../circuits/inductor.sp
 .include ../circuits/front_end.sp
 
+* The drawn core's configuration lists no gain stage, so its devices come from
+* the schematic here; where lna_gain is a listed cell, signoff supplies it.
+.include ../circuits/lna_gain.sp
+
 * supply and bias
 * The supply is ideal here, because the decoupling of the whole IP holds vdd at RF
 vsup vdd 0 {vdd}
