@@ -183,7 +183,7 @@ in signoff/pending.
        still added 0.13 to F.
      - serious
      - k is measured at the gain-stage outputs, where the noise cancels. The
-       landed cut holds k at 0.4 by choice (see D3).
+       landed cut holds k at 0.33 by choice (see D3).
      - operating_k row; make noise-table
    * - F3
      - F - 1 = 1.66 at typical, led by M3/M4 (0.68), the gain stage, R1 and
@@ -321,11 +321,11 @@ the runs that show them.
      - Full cancelling (M1/M2 at 0.05 of F) costs 0.6 dB of NF at slow_hot on
        the extracted core, because M3's share grows faster than M1's falls.
      - serious
-     - The landed cut keeps k at 0.4 and M1/M2 at 0.11 to 0.19 of F, the
+     - The landed cut keeps k at 0.33 and M1/M2 at 0.14 to 0.20 of F, the
        lower NF of the two. This departs from the plan and is listed.
      - operating_k; make noise-table; signoff/pending
    * - D4
-     - NF and S21 miss at slow_hot after extraction (4.69 dB and 12.4 dB),
+     - NF and S21 miss at slow_hot after extraction (4.69 dB and 12.34 dB),
        and P1dB caps the centre gain.
      - serious
      - Three attempts are recorded in doc/failures.rst; both rows stay

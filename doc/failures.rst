@@ -269,17 +269,17 @@ table in the loop (sparam and noise benches at typical and slow_hot):
      - 12.6 dB (typical)
    * - 3
      - Tanks staggered below the gain stage, CS-side gain devices 1.2 times
-       the CG side, tank resistors raised to 720 and 620 Ohm (the landed cut)
-     - 4.15 dB
+       the CG side, tank resistors of 720 and 200 Ohm (the landed cut)
+     - 4.08 dB
      - 4.69 dB
-     - 12.42 dB (slow_hot)
+     - 12.34 dB (slow_hot)
 
-The CS pair alone is 0.56 to 0.99 of F - 1 (make noise-table), near its bound
+The CS pair alone is 0.38 to 0.70 of F - 1 (make noise-table), near its bound
 of gamma / (gm3 Rs), because the extracted fingers carry 2.4 fF of overlap
 each and gm3 at 4.5 mA is only about 55 mS. With full cancelling (the M1/M2
 share held at 0.05), the same search read 4.69 dB at typical and 5.28 dB at
-slow_hot, so the landed cut cancels M1's noise only partly (k = 0.4 at the
-outputs) and keeps 0.11 to 0.19 of F from M1/M2. Current does not close the
+slow_hot, so the landed cut cancels M1's noise only partly (k = 0.33 at the
+outputs) and keeps 0.14 to 0.20 of F from M1/M2. Current does not close the
 gap within 30 mW.
 
 Oscillation at fast_cold

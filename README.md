@@ -6,10 +6,17 @@ sg13_lv MOS, rppd resistors and cap_cmim capacitors. The input stage cancels
 the noise of its matching devices: a capacitor cross-coupled common-gate pair
 (M1/M2) sets the input match, and a common-source pair (M3/M4) senses the same
 nodes, so the channel noise of M1/M2 appears in phase on both paths and
-cancels in the differential sum while the signal adds. A combining gain stage
-and a source-follower buffer drive 100 Ohm differential. A square-law
-detector, a StrongARM comparator and a SystemVerilog sequencer give a
-production test mode that needs only one CW source and a digital readout.
+cancels in the weighted sum that the gain stage forms, while the signal adds.
+A combining gain stage and a source-follower buffer drive 100 Ohm
+differential. A square-law detector, a StrongARM comparator and a
+SystemVerilog sequencer give a production test mode that needs only one CW
+source and a digital readout.
+
+The input stage and the bias are the drawn core. They are laid out by one
+script from their netlists, pass the kit's DRC and LVS, and every bench of the
+whole IP simulates their extracted netlists. The signal path is tuned on that
+extracted core, because the extracted fingers carry about a quarter more gate
+capacitance than the schematic's multi-finger devices.
 
 ```
             Lin        L1, L3                L5
@@ -35,48 +42,71 @@ and every bench takes its loss out again.
 
 ## Results
 
-No layout is drawn yet. The limits are the specification's, held by
-`signoff run`.
+The limits are the specification's, held by `signoff run`. The drawn core
+(lna_input and bias) is extracted, and every row of the whole IP simulates it.
+signoff reports these rows as met "on the schematic", because the blocks
+outside the core (gain stage, buffer, detector, comparator and the sequencer's
+kit cells) are not drawn and stay schematic.
 
-All figures come from one run of `make test` on a clean clone (the CI run of
-this tree), on the schematic, with the bench named in each row. "Typical" is
-tt, 1.2 V, 27 C; "worst" is the worst of typical, slow_cold, slow_hot and
+The "extracted" figures come from one `signoff run` of signoff/budlna.toml and
+signoff/core.toml on this tree's circuits, before the option rshunt = 1e12 was
+added to signoff/budlna.toml (25 minutes for the whole IP on 8 cores). That
+run could not start the startup bench at slow_cold, so its two figures there
+come from `signoff sim signoff/budlna.toml startup --corner slow_cold` with the
+option. The "schematic" figures come from
+`signoff sim signoff/budlna.toml BENCH --corner CORNER --schematic` on the same
+circuits. The signal path is tuned on the extracted core, and the schematic
+lacks about a quarter of the input devices' gate capacitance and the wiring,
+so its tanks sit high and its figures are not those of the design. "Typical"
+is tt, 1.2 V, 27 C; "worst" is the worst of typical, slow_cold, slow_hot and
 fast_cold.
 
-| Row | Limit | Bench | Typical | Worst (corner) | Status |
-|---|---|---|---|---|---|
-| S21, least over 6 to 8 GHz | at least 13 dB | sparam | 13.17 dB | 11.82 dB (slow_hot) | missed, pending |
-| NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.52 dB | 5.35 dB (slow_hot) | missed, pending |
-| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -8.77 dB | -7.64 dB (slow_cold) | missed, pending |
-| mu, least over 0.5 to 20 GHz | above 1 | sparam | 2.12 | 2.00 (slow_hot) | met |
-| Input P1dB at 7 GHz | at least -22 dBm | compression | -16.97 dBm | -17.91 dBm (slow_cold) | met |
-| Supply power | at most 30 mW | power | 25.83 mW | typical only | met |
-| Detector shift, -25 dBm | at least 30 mV | testmode | 330 mV | 226 mV (slow_hot) | met |
-| Whole circuit, 7 GHz gain | at least 13 dB | top | 15.57 dB | 14.30 dB (slow_hot) | met |
-| Built-in test passes | pass latched | top | pass, count 32 | pass, count 32 at every corner | met |
-| Bias current after a supply ramp | 0.9 to 1.1 of the operating point | startup | 1.0005 | 1.0012 (slow_hot) | met |
-| Output ripple, no input | at most 2 mV | startup | 0.00055 mV | 0.0013 mV (slow_hot) | met |
-| NF under mismatch, 10 samples | at most 4.5 dB | noise | 4.51 to 4.65 dB | | missed, pending |
-| Decisions under mismatch, 10 samples | every one right | testmode | 1 in every sample | | met |
-| Model agreement, IIP3 stretch | | model | | | not built, pending |
-| Sequencer bench, reset test, flow | | sequencer, flow | | | not built, pending |
+| Row | Limit | Bench | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst (corner) | Status |
+|---|---|---|---|---|---|---|---|
+| S21, least over 6 to 8 GHz | at least 13 dB | sparam | 9.83 dB | 7.64 dB (slow_hot) | 13.68 dB | 12.34 dB (slow_hot) | missed, pending |
+| NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.96 dB | 5.89 dB (slow_hot) | 4.08 dB | 4.69 dB (slow_hot) | missed, pending |
+| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -7.78 dB | -7.57 dB (slow_hot) | -11.20 dB | -10.99 dB (fast_cold) | met |
+| mu, least over 0.5 to 20 GHz | above 1 | sparam | 2.03 | 1.63 (slow_cold) | 2.12 | 1.99 (slow_hot) | met |
+| Input P1dB at 7 GHz | at least -22 dBm | compression | not run | not run | -18.25 dBm | -19.13 dBm (slow_cold) | met |
+| Supply power | at most 30 mW | power | not run | typical only | 27.26 mW | typical only | met |
+| Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 377 mV | 265 mV (slow_hot) | met |
+| Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 15.73 dB | 14.26 dB (slow_hot) | met |
+| Built-in test passes | pass latched | top | not run | not run | pass, count 32 | pass, count 32 at every corner | met |
+| Bias current after start from zero | 0.9 to 1.1 | startup | not run | not run | 0.9986 | 0.9976 (slow_hot) | met |
+| Output ripple, no input | at most 2 mV | startup | not run | not run | 0.012 mV | 0.028 mV (slow_cold) | met |
+| NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.66 to 4.30 dB | | met |
+| Decisions under mismatch, 10 samples | every one right | testmode | not run | | 1 in every sample | | met |
+| Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 24.9 Ohm | 21.5 Ohm (slow_hot) | 23.4 Ohm | 20.6 Ohm (fast_cold) | met |
+| Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.20 | 0.17 (slow_cold) | 0.33 | 0.32 (slow_hot) | met |
+| Core input match (core.toml) | at most -8 dB | input_stage | -7.02 dB | -5.18 dB (slow_cold) | -10.00 dB | -9.70 dB (fast_cold) | met |
+| Core bias start (core.toml) | 0.9 to 1.1 | bias_start | not run | | 1.000 | 1.000 at every corner | met |
+| Model agreement, IIP3 stretch | | model | | | | | not built, pending |
+| Sequencer bench, reset test, flow | | sequencer, flow | | | | | not built, pending |
 
-The S11 stretch goal (-10 dB) is missed at every corner (worst -7.64 dB at
-slow_cold). The test-mode threshold is set with vdd - vth = 0.15 V. The
-enable settling that the testmode bench prints is 55.6 ns at typical and
-70.4 ns at slow_hot, against SETTLE = 16 clocks (160 ns).
+The S11 stretch goal (-10 dB) is met on the
+extracted core at every corner (worst -10.99 dB at fast_cold). The test-mode
+threshold is set with vdd - vth = 0.15 V, and enable settling reads 85 ns at
+typical and 93 ns at slow_hot against SETTLE = 16 clocks (160 ns). The drawn
+core's configuration passes DRC, LVS, extraction, its two rows and its two
+planted faults (SIGNOFF PASS in that run, with the lock compared only in CI).
 
-The design figures that the noise budget rests on (gamma of sg13_lv_nmos at
-the chosen bias) and every design failure met so far are in
-doc/failures.rst. The design review of the plan is in doc/design_review.rst.
-Everything that is not met or not built is listed, with its reason, in
-signoff/pending, which `make test` prints.
+The cancelling ratio is a choice, not a miss of its row. Full cancelling of
+M1's noise (k = 1 at the gain-stage outputs) read 0.6 dB worse NF at slow_hot
+on the extracted core, because the CS pair's own noise grows faster than
+M1's falls, so the landed cut holds k at 0.33 and leaves M1/M2 at 0.14 to
+0.20 of F - 1 (doc/noise_split.txt). doc/design_review.rst and
+doc/failures.rst give the runs behind this, the three recorded attempts at
+the NF row and every design failure met. The crossing corners are in
+doc/crossings.rst. Everything that is not met or not built is listed, with
+its reason, in signoff/pending, which `make test` prints.
 
 ## Setting up and running
 
 The project needs the machine's own tools: ngspice 45 with the IHP SG13G2
-PDK under $PDK_ROOT, Icarus Verilog, GNU make, and `signoff`, the project's
-sign-off command, which this project never edits or wraps. Only a last line
+PDK under $PDK_ROOT, Icarus Verilog, KLayout (with the klayout module of
+$PYTHON_EXE), Magic, Netgen, GNU make, Python 3 with numpy and scikit-rf
+(.ci/run installs both from the package registry), and `signoff`, the
+project's sign-off command, which this project never edits or wraps. Only a last line
 of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the list in signoff/pending.
 
@@ -84,10 +114,14 @@ is on the list in signoff/pending.
 |---|---|
 | Run the main job, the whole circuit at typical | `make top` |
 | Run every test and every check | `make test` |
+| Draw and extract the core | `make extract` |
+| Print the per-device noise split at typical and slow_hot | `make noise-table` |
+| Check the core against LU.b and the wide-line spacing rules | `make rules` |
 | Run each block's shortest bench at the crossing corners | `make crossings` |
 
 `make test` builds the co-simulated sequencer, runs the project's own tests
-(tests/run), then `signoff run` on each configuration in signoff/, and prints
+(tests/run) and the rule script on the drawn core, draws and extracts the
+core, then runs `signoff run` on each configuration in signoff/, and prints
 signoff/pending. `.ci/run` installs what it needs and calls `make test`.
 
 ### Crossing corners
@@ -130,35 +164,66 @@ take 20 to 25 minutes.
 
 ## Benches
 
-Every bench is a plain ngspice deck in benches/. Each drives the whole IP from
-a 50 Ohm source through the input balun, and loads it through the output
-balun with 50 Ohm.
+Every bench is a plain ngspice deck in benches/. The whole-IP benches drive
+budlna from a 50 Ohm source through the input balun, and load it through the
+output balun with 50 Ohm. The block benches load each block with its next
+stage.
 
-| Bench | Prints | Analysis | Run time at typical (CI) |
+| Bench | Prints | Analysis | Run time at typical |
 |---|---|---|---|
-| sparam | s21_min_db, s11_max_db, mu_min | .sp from 0.5 to 20 GHz, both baluns de-embedded by their ABCD matrices | 1 s |
-| noise | nf_max_db | .noise, source and input balun rescaled to 290 K, input balun loss and receiver noise taken out | 1 s |
-| compression | p1db_in_dbm | transient at 7 GHz, 21 steps of 1 dB from -34 dBm, power referred to the device input | 107 s |
-| power | power_mw | transient, enabled, clock running | 22 s |
-| testmode | shift_mv, decision_ok, settle_ns | transient, -25 dBm tone, en toggled | 267 s a run |
-| startup | current_ratio, ripple_mv | supply held, cycled to zero and ramped over 1 us, no input | 246 s |
-| top | gain_db, bist_pass, count | whole IP from a supply ramp, en low, start through the sequencer under d_cosim | 418 s |
+| sparam | s21_min_db, s11_max_db, mu_min | .sp from 0.5 to 20 GHz, both baluns de-embedded by their ABCD matrices | 2 s |
+| noise | nf_max_db | .noise, source and input balun rescaled to 290 K, input balun loss and receiver noise taken out; writes the per-device split | 2 s |
+| compression | p1db_in_dbm | transient at 7 GHz, 21 steps of 1 dB from -34 dBm, power referred to the device input | 277 s |
+| power | power_mw | transient, enabled, clock running | 61 s |
+| testmode | shift_mv, decision_ok, settle_ns | transient, -25 dBm tone, en toggled | 488 s a run |
+| startup | current_ratio, ripple_mv | bias core held at zero current and released with the supply up, against a second bias block started in its operating state | 105 s |
+| top | gain_db, bist_pass, count | whole IP from a supply ramp, en low, start through the sequencer under d_cosim | 766 s |
+| input_stage | s11_max_db, Zin and k figures | front end and bias: four .ac runs (input drive, M1 test current, CG and CS drain injections), read by tools/operating_point.py | 2 s |
+| bias_start (core) | current_ratio | bias block alone with its gate-bias loads, started from its zero-current state against its operating point | 7 s |
 
-The whole CI run, with four corners and ten mismatch samples on noise and
-testmode, took 17 to 18 minutes on 8 cores in two runs, which gave the same
-figures. The co-simulated sequencer can run only
-once in a deck, so the benches that need the balun loss load
-benches/balun_loss.cir after their main analysis. The tests of tests/run check
-the noise bench on a matched 7.656 dB attenuator at 85 C, held at 290 K
-(reads its loss) and at its own temperature (reads 1 + (L - 1) 358/290).
+The run times come from the signoff run named under Results, with eight runs
+sharing 8 cores, so a bench alone runs faster. The whole `make test` took
+25 minutes for signoff/budlna.toml and under a minute for signoff/core.toml on 8 cores in that run. The co-simulated sequencer can run only once in a deck,
+so the benches that need the balun loss load benches/balun_loss.cir after
+their main analysis. The tests of tests/run check the noise bench on a matched
+7.656 dB attenuator at 85 C, the input-stage measurement on a small-signal
+network of known Zin and k, the finger merge, and the layout rule script on
+layouts that the test draws.
+
+## Drawn core
+
+layout/core.py draws lna_input and bias from their netlists with the kit's
+PCells: rows of devices over wiring channels, M1/M2 and M3/M4 as interleaved
+pairs with dummies, the capacitor and resistor pairs mirrored about the centre
+line, substrate and well ties on every row, and every port labelled on Metal4
+with the inductor pins at the edge. A size change in the netlist needs no edit
+of the script. `make layout` writes build/layout/CELL.gds, and `make extract`
+extracts both cells through layout/extract.toml (capacitance only) and joins
+each device's fingers into one instance with m (tools/merge_fingers.py), which
+simulates the same as the fingers apart and keeps the transient benches within
+the CI time. Both configurations simulate these merged netlists.
+
+| Cell | Area | DRC | LVS | Own rule script |
+|---|---|---|---|---|
+| lna_input | 39566 um2 | clean (kit's KLayout deck, one thread) | match | no violation |
+| bias | 61389 um2 | clean | match | no violation |
+
+`make rules` runs tools/rules.py on both layouts: every N+ area outside a
+well within 20 um of a substrate tie (LU.b), and the wide-line spacing rules
+of Metal1 to Metal5 and TopMetal2. The drawn core's configuration,
+signoff/core.toml, holds the input_match and bias_startup rows and two
+planted faults: the start-up injector left out of the bias (caught by
+bias_startup) and the MIM plates swapped in the layout script (caught by LVS).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, the inductor model and the top `budlna` |
+| circuits/ | one block a file, the front end with its inductors, the inductor model and the top `budlna` |
 | benches/ | ngspice benches and the bench balun |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| signoff/ | the configuration, the copy of the limits, the pending list |
-| doc/ | design review and design failures |
-| tests/ | the project's own tests (cases/ written here) |
+| layout/ | the script that draws the core, and its extraction configuration |
+| tools/ | the operating-point measurement, the noise split, the finger merge, the rule script and the crossing runner |
+| signoff/ | the configurations, the copies of the limits, the crossings configuration, the pending list |
+| doc/ | design review, design failures, per-device noise split |
+| tests/ | the project's own tests (cases/ written here, faults/ with the planted bugs) |
