@@ -48,12 +48,10 @@ signoff reports these rows as met "on the schematic", because the blocks
 outside the core (gain stage, buffer, detector, comparator and the sequencer's
 kit cells) are not drawn and stay schematic.
 
-The "extracted" figures come from one `signoff run` of signoff/budlna.toml and
-signoff/core.toml on this tree's circuits, before the option rshunt = 1e12 was
-added to signoff/budlna.toml (25 minutes for the whole IP on 8 cores). That
-run could not start the startup bench at slow_cold, so its two figures there
-come from `signoff sim signoff/budlna.toml startup --corner slow_cold` with the
-option. The "schematic" figures come from
+The "extracted" figures come from the CI run of this tree on a clean clone
+(`bash .ci/run`, 19 minutes on 8 cores, SIGNOFF OPEN for signoff/budlna.toml
+and SIGNOFF PASS for signoff/core.toml).
+The "schematic" figures come from
 `signoff sim signoff/budlna.toml BENCH --corner CORNER --schematic` on the same
 circuits. The signal path is tuned on the extracted core, and the schematic
 lacks about a quarter of the input devices' gate capacitance and the wiring,
@@ -88,7 +86,7 @@ extracted core at every corner (worst -10.99 dB at fast_cold). The test-mode
 threshold is set with vdd - vth = 0.15 V, and enable settling reads 85 ns at
 typical and 93 ns at slow_hot against SETTLE = 16 clocks (160 ns). The drawn
 core's configuration passes DRC, LVS, extraction, its two rows and its two
-planted faults (SIGNOFF PASS in that run, with the lock compared only in CI).
+planted faults (SIGNOFF PASS in the CI run).
 
 The cancelling ratio is a choice, not a miss of its row. Full cancelling of
 M1's noise (k = 1 at the gain-stage outputs) read 0.6 dB worse NF at slow_hot
@@ -181,10 +179,10 @@ stage.
 | input_stage | s11_max_db, Zin and k figures | front end and bias: four .ac runs (input drive, M1 test current, CG and CS drain injections), read by tools/operating_point.py | 2 s |
 | bias_start (core) | current_ratio | bias block alone with its gate-bias loads, started from its zero-current state against its operating point | 7 s |
 
-The run times come from the signoff run named under Results, with eight runs
-sharing 8 cores, so a bench alone runs faster. The whole `make test` took
-25 minutes for signoff/budlna.toml and under a minute for signoff/core.toml on 8 cores in that run. The co-simulated sequencer can run only once in a deck,
-so the benches that need the balun loss load benches/balun_loss.cir after
+The run times come from an earlier signoff run of the same circuits, with
+eight runs sharing 8 cores, so a bench alone runs faster. The whole
+`.ci/run` of this tree took 19 minutes on 8 cores. The co-simulated
+sequencer can run only once in a deck, so the benches that need the balun loss load benches/balun_loss.cir after
 their main analysis. The tests of tests/run check the noise bench on a matched
 7.656 dB attenuator at 85 C, the input-stage measurement on a small-signal
 network of known Zin and k, the finger merge, and the layout rule script on
