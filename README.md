@@ -180,13 +180,13 @@ stage.
 | bias_start (core) | current_ratio | bias block alone with its gate-bias loads, started from its zero-current state against its operating point | 7 s |
 
 The run times come from an earlier signoff run of the same circuits, with
-eight runs sharing 8 cores, so a bench alone runs faster. The whole
-`.ci/run` of this tree took 19 minutes on 8 cores. The co-simulated
-sequencer can run only once in a deck, so the benches that need the balun loss load benches/balun_loss.cir after
-their main analysis. The tests of tests/run check the noise bench on a matched
-7.656 dB attenuator at 85 C, the input-stage measurement on a small-signal
-network of known Zin and k, the finger merge, and the layout rule script on
-layouts that the test draws.
+eight runs sharing 8 cores, so a bench alone runs faster. The whole `.ci/run`
+of this tree took 19 minutes on 8 cores. The co-simulated sequencer can run
+only once in a deck, so the benches that need the balun loss load
+benches/balun_loss.cir after their main analysis. The tests of tests/run check
+the noise bench on a matched 7.656 dB attenuator at 85 C, the input-stage
+measurement on a small-signal network of known Zin and k, the finger merge,
+and the layout rule script on layouts that the test draws.
 
 ## Drawn core
 
