@@ -9,6 +9,8 @@ import tempfile
 
 import numpy
 
+from results import record, summary
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BAND_HZ = numpy.linspace(6e9, 8e9, 17)
 SOURCE_OHM = 25
@@ -30,19 +32,6 @@ CASES = {
              "r1": 300, "l1": 2.0e-9, "tank1_hz": 7.0e9, "r3": 180, "l3": 1.2e-9, "tank3_hz": 7.6e9,
              "g5": 36e-3, "g7": 28e-3, "r5": 530, "l5": 1.4e-9, "tank5_hz": 6.7e9},
 }
-
-passed = 0
-failed = 0
-
-
-def record(name, ok, detail):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"pass {name}: {detail}", flush=True)
-    else:
-        failed += 1
-        print(f"FAIL {name}: {detail}", flush=True)
 
 
 def netlist_parameters(case):
@@ -309,8 +298,7 @@ def main():
         check_bad_inputs(good, work)
     finally:
         shutil.rmtree(work, ignore_errors=True)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return summary()
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ import tempfile
 
 import klayout.db as db
 
+from results import record, summary
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RULES = [sys.executable, os.path.join(ROOT, "tools", "rules.py")]
 
@@ -18,19 +20,6 @@ CONT = (6, 0)
 NWELL = (31, 0)
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
          "Metal5": (67, 0), "TopMetal2": (134, 0)}
-
-passed = 0
-failed = 0
-
-
-def record(name, ok, detail):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"pass {name}: {detail}", flush=True)
-    else:
-        failed += 1
-        print(f"FAIL {name}: {detail}", flush=True)
 
 
 def draw(path, shapes):
@@ -164,8 +153,7 @@ def main():
         check_bad_files(work)
     finally:
         shutil.rmtree(work, ignore_errors=True)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return summary()
 
 
 if __name__ == "__main__":

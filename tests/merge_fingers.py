@@ -5,23 +5,12 @@ import subprocess
 import sys
 import tempfile
 
+from results import record, summary
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MERGE = [sys.executable, os.path.join(ROOT, "tools", "merge_fingers.py")]
 EXTRACTED = os.path.join(ROOT, "tests", "cases", "fingers_extracted.spice")
 SCHEMATIC = os.path.join(ROOT, "tests", "cases", "fingers_schematic.sp")
-
-passed = 0
-failed = 0
-
-
-def record(name, ok, detail):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"pass {name}: {detail}", flush=True)
-    else:
-        failed += 1
-        print(f"FAIL {name}: {detail}", flush=True)
 
 
 def merge(source, *extra):
@@ -94,5 +83,4 @@ with open(garbled, "w") as handle:
 code, _ = merge(garbled)
 record("no subcircuit", code != 0, f"exit {code}")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+sys.exit(summary())
