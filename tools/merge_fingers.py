@@ -2,9 +2,10 @@
 """Merge the fingers of an extracted netlist
 
 Magic writes every gate finger as a device of its own. This joins the fingers
-that share gate, bulk, model, length and the pair of diffusion nets into one
-multi-finger device (w and the junction areas summed, ng counted), and keeps
-every other line, the parasitic capacitors among them, as it is.
+that share gate, bulk, model, width, length and the pair of diffusion nets
+into one instance of a single finger with m = the finger count and the mean
+junction areas, so each finger keeps its own model, and keeps every other
+line, the parasitic capacitors among them, as it is.
 """
 
 import re
@@ -54,9 +55,10 @@ def merge(lines, names=None):
     groups = OrderedDict()
     for line in lines:
         fields = line.split()
-        if fields and fields[0].upper().startswith("X") and passive_key(fields):
+        passive = passive_key(fields) if fields and fields[0].upper().startswith("X") else None
+        if passive:
             # Take the schematic's name for a resistor or capacitor with the same nets
-            matches = (names or {}).get(passive_key(fields), [])
+            matches = (names or {}).get(passive, [])
             output.append(" ".join([matches[0]] + fields[1:]) if len(matches) == 1 else line)
             continue
         if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS_MODELS:
@@ -82,17 +84,16 @@ def merge(lines, names=None):
         if key not in groups:
             if drain == bulk and source != bulk:
                 drain, source = source, drain
-            groups[key] = {"name": name, "drain": drain, "source": source, "w": 0.0,
-                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0}
+            groups[key] = {"name": name, "drain": drain, "source": source,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "count": 0}
             output.append(key)
         group = groups[key]
         flipped = fields[1] != group["drain"]
-        group["w"] += number(parameters["w"])
         group["ad"] += number(parameters["as" if flipped else "ad"])
         group["as"] += number(parameters["ad" if flipped else "as"])
         group["pd"] += number(parameters["ps" if flipped else "pd"])
         group["ps"] += number(parameters["pd" if flipped else "ps"])
-        group["ng"] += 1
+        group["count"] += 1
 
     # Write each device where its first finger stood
     merged = []
@@ -102,7 +103,7 @@ def merge(lines, names=None):
             continue
         model, gate, bulk, length, width, pair = item
         group = groups[item]
-        count = group["ng"]
+        count = group["count"]
 
         # Take the schematic's name where exactly one device has these nets
         matches = (names or {}).get((model, gate, bulk, pair), [])
