@@ -92,5 +92,19 @@ let balun_in_db=loss_in_db[8]
 let p1db_in_dbm=tran1.p1db-balun_in_db
 let gain_ss_db=tran1.gain[0]
 print p1db_in_dbm gain_ss_db balun_in_db
+
+* keep output against input power at the device pins in the run folder
+* The steps and the balun losses sit in two plots of different lengths, so
+* the curve is copied into a plot of its own before it is written.
+let step_dbm=tran1.first+vector(tran1.steps)
+let pin_device_dbm=step_dbm-balun_in_db
+let pout_device_dbm=step_dbm+tran1.gain+loss_out_db[8]
+set lossplot=$curplot
+setplot new
+let pin_dbm={$lossplot}.pin_device_dbm
+let pout_dbm={$lossplot}.pout_device_dbm
+set wr_singlescale
+set wr_vecnames
+wrdata compression_curve.txt pout_dbm
 .endc
 .end

@@ -49,5 +49,10 @@ let nf_max_db=vecmax(nf_db)
 let nf_7g_db=nf_db[8]
 let balun_loss_db=loss_in_db[8]
 print nf_max_db nf_7g_db balun_loss_db
+
+* keep the NF curve in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata nf_curve.txt nf_db
 .endc
 .end

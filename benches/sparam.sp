@@ -80,5 +80,10 @@ let mu_min=vecmin(mu)
 let s21_7g_db=s21db[52]
 let balun_loss_db=-db(s_4_3[52])
 print s21_min_db s11_max_db mu_min s21_7g_db balun_loss_db
+
+* keep the de-embedded curves in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_curves.txt s21db s11db mu
 .endc
 .end
