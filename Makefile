@@ -96,3 +96,11 @@ CROSSING_BENCHES ?= sparam noise input_stage compression testmode bias_start
 .PHONY: crossings
 crossings: cosim extract
 	python3 tools/crossings.py --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
+
+# Draw the datasheet plots in doc/plots from their own runs
+# The detector plot needs build/model/detector_curve.csv from make model-detector.
+PLOTS ?= sparam noise compression detector core
+
+.PHONY: plots
+plots: cosim extract
+	python3 tools/plots.py --klayout-python $(PYTHON_EXE) $(PLOTS)
