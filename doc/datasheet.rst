@@ -1,0 +1,575 @@
+budlna datasheet
+================
+
+budlna is a 6.0 to 8.0 GHz differential low-noise amplifier for the UWB
+ranging receiver of a wireless microcontroller. It is built in IHP SG13G2 from
+1.2 V sg13_lv MOS, rppd resistors and cap_cmim capacitors, and it runs from one
+1.2 V supply. The input stage is a noise-cancelling pair of paths. A capacitor
+cross-coupled common-gate pair (M1/M2) matches the 50 Ohm differential source,
+and a common-source pair (M3/M4) senses the same input nodes. A combining gain
+stage adds the two paths, so part of the channel noise of M1/M2 cancels while
+the signal adds, and a source-follower buffer drives 100 Ohm differential. A
+constant-gm bias with a start-up circuit feeds every stage.
+
+The IP has a production test mode that needs only one CW source and a digital
+readout. A square-law detector senses the gain-stage outputs, a StrongARM
+comparator clocked by the tester compares the detector output with a
+threshold, and a SystemVerilog sequencer toggles the LNA enable, counts the
+comparator decisions and latches pass or fail with the count.
+
+The input stage (lna_input) and the bias (bias) form the drawn core. The
+inductors are off-core lumped parts, and the gain stage, buffer, detector,
+comparator and sequencer are not drawn yet.
+
+.. figure:: plots/core.png
+   :width: 100%
+
+   The drawn core as laid out (build/layout/lna_input.gds and
+   build/layout/bias.gds from layout/core.py), rendered with KLayout by
+   ``make plots``. This is the layout itself, with the port labels of its
+   top cells.
+
+How the figures were obtained
+-----------------------------
+
+Every figure in this datasheet comes from ngspice with the PDK's models, from
+one of the runs below. In all of them the drawn core is simulated from its
+extracted layout (capacitance only, fingers of each device joined with m), and
+the blocks outside the core are simulated from their schematics. This
+combination is called "extracted" below. No figure here comes from the
+schematic of the core or from a model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Run
+     - Command
+     - Benches and corners
+   * - CI run
+     - ``bash .ci/run`` on a clean clone of this tree, whose figures the
+       README records
+     - every bench at every corner, mismatch samples of noise and testmode
+   * - plots run
+     - ``make plots`` (tools/plots.py), which calls
+       ``signoff sim signoff/budlna.toml BENCH --corner CORNER --samples 0
+       -j 1 --out build/plots/BENCH_CORNER`` for each bench and corner
+     - sparam and noise at all four corners, compression at typical and
+       slow_cold
+   * - datasheet runs
+     - ``signoff sim signoff/budlna.toml BENCH --corner CORNER --samples 0
+       -j 1 --out build/runs/BENCH_CORNER``
+     - testmode at all four corners, compression at slow_hot and fast_cold
+
+Where a figure appears in more than one run, the runs agree to the printed
+digits.
+
+Pins
+----
+
+.. list-table:: Ports of budlna
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - in
+     - RF input, 50 Ohm differential. Both pins sit at 0 V DC, because Lin
+       connects each of them to vss.
+   * - outp, outn
+     - out
+     - RF output into 100 Ohm differential. The outputs are DC-coupled
+       follower sources, so your load must draw no DC current (a balun with
+       a floating winding or series capacitors).
+   * - en
+     - in
+     - LNA enable in normal mode, 1.2 V logic, high to enable
+   * - rst_n
+     - in
+     - asynchronous reset of the sequencer, low to reset
+   * - start
+     - in
+     - rising edge starts the built-in test
+   * - clk
+     - in
+     - comparator and sequencer clock, 100 MHz, needed only in test mode
+   * - vth
+     - in
+     - comparator threshold, set relative to vdd (see Test mode)
+   * - pass, done, count0 to count5
+     - out
+     - latched test result, 1.2 V logic, count0 is the least significant bit
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, and ground
+
+The inductors are lumped parts outside the drawn core. Every figure in this
+datasheet assumes the values below with Q = 10 at 7 GHz, modelled as a series
+resistance of omega L / 10 at 7 GHz (circuits/inductor.sp) that also carries
+the DC. Each inductor comes in a pair, one for each half of the circuit.
+
+.. list-table:: Off-core inductors
+   :header-rows: 1
+   :widths: 14 34 12 14 26
+
+   * - Name
+     - Connects
+     - Value
+     - Series R
+     - Where
+   * - Lin
+     - inp to vss, inn to vss
+     - 0.375 nH
+     - 0.165 Ohm
+     - core pins inp, inn
+   * - L1
+     - vdd to cgp, vdd to cgn
+     - 2.29 nH
+     - 1.007 Ohm
+     - core pins cgp, cgn
+   * - L3
+     - vdd to csp, vdd to csn
+     - 0.843 nH
+     - 0.371 Ohm
+     - core pins csp, csn
+   * - L5
+     - vdd to outp2, vdd to outn2
+     - 1.446 nH
+     - 0.636 Ohm
+     - gain-stage outputs (gain stage not drawn)
+   * - Lf, CG side
+     - in the series feedback (capacitor, Lf, resistor) from outn2 to the M5
+       gate and from outp2 to the M6 gate
+     - 3.0 nH
+     - 1.319 Ohm
+     - gain stage (not drawn)
+   * - Lf, CS side
+     - in the series feedback (capacitor, Lf, resistor) from outn2 to the M7
+       gate and from outp2 to the M8 gate
+     - 1.8 nH
+     - 0.792 Ohm
+     - gain stage (not drawn)
+
+Every port of the drawn core is labelled on Metal4 at the cell edge. The
+positions below are those of the labels in build/layout/CELL.gds, in um from
+the cell origin, with x = 0 on the centre line. lna_input measures 200.5 by
+197.3 um (39566 um2) and bias 224.3 by 273.7 um (61389 um2).
+
+.. list-table:: Pins of the drawn core
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Cell
+     - Left edge (x < 0), pin at y
+     - Right edge (x > 0), pin at y
+     - Connects to
+   * - lna_input
+     - inp 65.0, csp 138.9, vss 149.4, cgp 158.8, vbcg 182.7, vdd 184.5
+     - inn 70.3, csn 135.2, vss 149.4, cgn 158.3, vbcg 182.7, vdd 184.5
+     - Lin at inp/inn, L3 at csp/csn, L1 at cgp/cgn, gain-stage inputs at
+       cgp/cgn and csp/csn
+   * - bias
+     - vbgain 115.3, vss 123.1, vbsink 146.2, vdd 192.1
+     - vbdet 106.2, vbcg 109.2, en 160.6, vbbuf 163.6
+     - en from the sequencer's lna_en, vbcg to lna_input, the other bias
+       lines to the gain stage, buffer and detector
+
+Recommended operating conditions
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 10 14
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+     - Note
+   * - Supply vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+     -
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+     -
+   * - Source impedance, differential
+     -
+     - 50
+     -
+     - Ohm
+     - no DC on inp, inn
+   * - Load impedance, differential
+     -
+     - 100
+     -
+     - Ohm
+     - no DC current
+   * - Logic levels on en, rst_n, start, clk
+     - 0
+     -
+     - vdd
+     - V
+     -
+   * - clk frequency, test mode
+     -
+     - 100
+     -
+     - MHz
+     -
+   * - vdd - vth, test mode
+     -
+     - 0.15
+     -
+     - V
+     - vth tracks vdd
+
+The characteristics below are given at four corners. min and max in the
+tables are the least and greatest over these four.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - typical
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+
+Power-up, enable and reset
+--------------------------
+
+In normal mode you need no clock. Bring up vdd with rst_n held low. The reset
+is asynchronous, so it clears the sequencer without a clock edge, and after it
+lna_en follows en through a kit multiplexer. Release rst_n once vdd is up and
+drive en high to enable the LNA. The sparam, noise and compression benches
+run in this state, with clk and rst_n tied low and en high. When en is low, only the input-stage gate
+bias vbcg is pulled to ground. The gain stage, buffer, detector and comparator
+keep their bias, so the outputs keep their DC level.
+
+The bias must settle before you rely on the gain, and the LNA must settle
+after each edge of en. The figures below are what the benches measured. Note
+that the enable and disable times are taken on the detector output, which
+follows the gain through a 10 ns filter, so they include the detector's own
+settling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14 8 14
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+     - Run
+   * - Bias core current 350 to 400 ns after release from zero current, over
+       its operating value (startup bench, supply up)
+     - 0.9976 (slow_hot, worst)
+     - 0.9986
+     -
+     -
+     - CI run
+   * - Enable time, en rising to the detector output within 10% of its
+       final level (testmode bench)
+     - 60.0 (fast_cold)
+     - 84.8
+     - 92.9 (slow_hot)
+     - ns
+     - datasheet runs
+   * - Disable time, en falling to the detector output within 10% of its
+       final level (testmode bench)
+     - 30.3 (fast_cold)
+     - 34.3
+     - 34.5 (slow_hot)
+     - ns
+     - datasheet runs
+   * - Output ripple with no input after start-up (startup bench)
+     -
+     - 0.012
+     - 0.028 (slow_cold, worst)
+     - mV
+     - CI run
+
+The README of the CI run records the startup figures at typical and at the
+worst corner only, so the table gives no other corner for them. The startup
+bench holds the bias core at zero current with the supply up and releases it,
+which is harder than a supply ramp, because a ramp starts the loop by itself.
+In the top bench the supply ramps from 0 to vdd in 50 ns, rst_n is released at
+100 ns and start is pulsed at 120 ns. From there the whole circuit gave 15.73
+dB of gain at 7 GHz at typical and 14.26 dB at slow_hot, the least of the four
+corners, and latched pass with a count of 32 at every corner (CI run).
+
+Electrical characteristics
+--------------------------
+
+All figures are extracted (see How the figures were obtained), referred to a
+50 Ohm differential source and a 100 Ohm differential load, with the losses of
+both bench baluns taken out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 9 13 7 12 16
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - S21, least over 6.0 to 8.0 GHz
+     - 12.34 (slow_hot)
+     - 13.68
+     - 14.89 (fast_cold)
+     - dB
+     - at least 13
+     - sparam, plots run
+   * - S21 at 7 GHz
+     - 14.75 (slow_hot)
+     - 16.24
+     - 17.56 (fast_cold)
+     - dB
+     -
+     - sparam, plots run
+   * - NF, greatest over 6.0 to 8.0 GHz
+     - 3.37 (fast_cold)
+     - 4.08
+     - 4.69 (slow_hot)
+     - dB
+     - at most 4.5
+     - noise, plots run
+   * - NF at 7 GHz
+     - 2.79 (fast_cold)
+     - 3.41
+     - 3.96 (slow_hot)
+     - dB
+     -
+     - noise, plots run
+   * - NF, greatest over the band, 10 mismatch samples at typical
+     - 3.66
+     -
+     - 4.30
+     - dB
+     - at most 4.5
+     - noise, CI run
+   * - S11, greatest over 6.0 to 8.0 GHz
+     - -11.20 (typical)
+     - -11.20
+     - -10.99 (fast_cold)
+     - dB
+     - at most -8
+     - sparam, plots run
+   * - Stability factor mu, least over 0.5 to 20 GHz
+     - 1.99 (slow_hot)
+     - 2.12
+     - 2.22 (fast_cold)
+     -
+     - above 1
+     - sparam, plots run
+   * - Input P1dB at 7 GHz
+     - -19.13 (slow_cold)
+     - -18.25
+     - -18.25 (slow_hot)
+     - dBm
+     - at least -22
+     - compression, plots run and datasheet runs
+   * - Supply power, enabled, clock running, 1.2 V, 27 C, typical only
+     -
+     - 27.26
+     -
+     - mW
+     - at most 30
+     - power, CI run
+   * - Test-mode detector shift, -25 dBm at 7 GHz, enabled against disabled
+     - 265.3 (slow_hot)
+     - 377.5
+     - 502.6 (fast_cold)
+     - mV
+     - at least 30
+     - testmode, datasheet runs
+
+The S11 figures also meet the stretch goal of -10 dB at every corner. The
+compression bench steps the input from -34 dBm in 1 dB steps and refers the
+power to the device pins. P1dB reads -18.248 dBm at slow_hot and -18.417 dBm
+at fast_cold (datasheet runs), so the maximum above is the slow_hot figure.
+The supply power is specified at the typical corner only.
+
+.. figure:: plots/s21.png
+   :width: 90%
+
+   S21 across the band at the four corners, extracted. Plots run (sparam
+   bench, ``make plots``).
+
+.. figure:: plots/s11.png
+   :width: 90%
+
+   S11 across the band at the four corners, extracted. Plots run (sparam
+   bench, ``make plots``).
+
+.. figure:: plots/nf.png
+   :width: 90%
+
+   NF across the band at the four corners, extracted, from .noise with the
+   source and input balun at 290 K and the input balun loss taken out. Plots
+   run (noise bench, ``make plots``).
+
+.. figure:: plots/p1db.png
+   :width: 90%
+
+   Output against input power at 7 GHz at typical and at slow_cold, the
+   corner of least P1dB, extracted, both referred to the device pins. The
+   dotted lines extend the gain of the first step. Plots run (compression
+   bench, ``make plots``).
+
+Test mode
+---------
+
+The built-in test checks the whole signal path with one CW tone. With the
+tone applied, the sequencer enables the LNA, waits, counts comparator
+decisions, disables the LNA, waits and counts again. While the LNA is
+enabled, the amplified tone raises the detector output above the threshold
+and every decision should be 1. While it is disabled, every decision should
+be 0. SETTLE and WINDOW are 16 clock periods each, so at 100 MHz each wait
+(160 ns) is longer than the worst enable time above (92.9 ns at slow_hot).
+
+Apply these conditions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Signal
+     - Setting
+     - Note
+   * - RF source on inp, inn
+     - CW at 7 GHz, -25 dBm at the device input, 50 Ohm differential
+     - The testmode and top benches apply -25 dBm of available power ahead
+       of a bench balun with 0.18 dB of loss, so 0.18 dB less reaches the
+       pins in the runs quoted here.
+   * - vth
+     - vdd - 0.15 V
+     - vth must follow vdd, because the threshold is referred to it. The pin
+       has about 400 kOhm to the threshold node, and the benches drive it
+       through 1 kOhm.
+   * - clk
+     - 100 MHz, 0 to vdd
+     - The benches use 100 ps edges from 50 Ohm.
+   * - en
+     - any level
+     - The sequencer drives the LNA enable while the test runs.
+
+Then run the test as follows:
+
+#. Hold rst_n low, then release it with clk running.
+#. Apply the tone and vth.
+#. Assert start (a rising edge). start is synchronised to clk, and a start
+   held high through reset does not begin a test, so give a fresh rising edge
+   after rst_n is released. A start during a running test is ignored.
+#. Wait for done. By the RTL it rises about 66 clock periods after the
+   rising edge of start (about 0.66 us at 100 MHz). The top bench reads the
+   result 700 ns after start.
+#. Read pass and count0 to count5. They stay latched with done until the next
+   start or reset.
+
+.. list-table:: Test result
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Reading
+     - Meaning
+   * - done high, pass high
+     - At least 30 of the 32 decisions were right. count reads 30 to 32.
+   * - done high, pass low, count near 16
+     - The comparator gave the same decision in both states, so the detector
+       output did not cross the threshold when the LNA was enabled (no or too
+       little gain, a bias or enable fault, a missing tone) or stayed above
+       it when the LNA was disabled (threshold too low, vth set wrong).
+   * - done high, pass low, any other count
+     - Decisions changed within a window, so the shift is marginal against
+       the threshold or the enable or disable did not settle within SETTLE.
+   * - done low
+     - The test did not run or did not finish. Check clk, rst_n and the
+       start edge.
+
+A fail means that the part did not show the required shift between enabled
+and disabled under these conditions. It does not tell you which block failed.
+The row behind this test requires a shift of at least 30 mV at every corner
+before trim, and the datasheet runs gave 265.3 mV or more. In the testmode
+bench, every decision was right at every corner (datasheet runs) and in each
+of 10 mismatch samples at typical (CI run), with vdd - vth = 0.15 V. The top
+bench, in which the sequencer runs the test under co-simulation, applies
+vdd - vth = 0.10 V and latched pass with a count of 32 at every corner (CI
+run).
+
+Rows not met
+------------
+
+Two rows of the specification are missed at slow_hot after extraction. Their
+best figures are those of the landed design, after three recorded attempts
+each (doc/failures.rst). No release can be cut while they stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 18 46
+
+   * - Row
+     - Limit
+     - Best figure (corner)
+     - Other corners
+   * - S21, least over 6.0 to 8.0 GHz
+     - at least 13 dB
+     - 12.34 dB (slow_hot)
+     - 13.40 dB at slow_cold, 13.68 dB at typical, 14.89 dB at fast_cold.
+       The input-stage tanks peak below the band, so the gain falls towards
+       both edges, most towards 8 GHz.
+   * - NF, greatest over 6.0 to 8.0 GHz
+     - at most 4.5 dB
+     - 4.69 dB (slow_hot)
+     - 4.08 dB at typical, 3.49 dB at slow_cold, 3.37 dB at fast_cold. The
+       common-source pair alone is 0.38 to 0.70 of F - 1.
+
+Both misses lie at the band edges. At slow_hot S21 is below 13 dB from 6.0
+to about 6.01 GHz and from about 7.73 to 8.0 GHz, and NF is above 4.5 dB from
+6.0 to about 6.12 GHz and from about 7.83 to 8.0 GHz. These crossings are
+interpolated between the 125 MHz points of the plots run.
+
+The specification's supply, temperature and passive ranges also allow
+corners beyond the four above. These were run once outside CI
+(doc/crossings.rst). At ss, 1.08 V, -40 C with bcs passives, the noise and
+compression benches find no operating point, so NF and P1dB are not known
+there. At ff, 1.08 V, 85 C with bcs passives, S21 reads 12.90 dB at the band
+edge. Neither case is mended yet.
+
+The input stage cancels the noise of M1/M2 only in part, by choice. The
+cancelling ratio reads about 0.33 at the gain-stage outputs, because full
+cancelling read 0.6 dB worse NF at slow_hot on the extracted core.
