@@ -6,6 +6,7 @@ budlna input stage match and cancelling ratio from node responses
 * The drawn core's configuration lists no gain stage, so its devices come from
 * the schematic here; where lna_gain is a listed cell, signoff supplies it.
 .include ../circuits/lna_gain.sp
+.include ../circuits/gain_stage.sp
 
 * supply and bias
 * The supply is ideal here, because the decoupling of the whole IP holds vdd at RF
@@ -14,7 +15,8 @@ ren en vdd 1k
 xbias vdd 0 en vbcg vbgain vbbuf vbsink vbdet bias
 
 * input stage with its inductors and the gain stage as its load
-xfront inp inn cgp cgn csp csn outp2 outn2 vbcg vbgain vdd 0 front_end
+xfront inp inn cgp cgn csp csn vbcg vdd 0 front_end
+xgain cgp cgn csp csn outp2 outn2 vbgain vdd 0 gain_stage
 
 * differential drive, 25 Ohm a side
 vdrivep drivep 0 dc 0 ac 0.5

@@ -4,6 +4,7 @@
 .include lna_input.sp
 .include front_end.sp
 .include lna_gain.sp
+.include gain_stage.sp
 .include lna_buffer.sp
 .include bias.sp
 .include detector.sp
@@ -19,8 +20,11 @@ xdec2 vdd vss cap_cmim w=58u l=58u
 xdec3 vdd vss cap_cmim w=58u l=58u
 xdec4 vdd vss cap_cmim w=58u l=58u
 
-* input and gain stages
-xfront inp inn cgp cgn csp csn outp2 outn2 vbcg vbgain vdd vss front_end
+* input stage
+xfront inp inn cgp cgn csp csn vbcg vdd vss front_end
+
+* gain stage
+xgain cgp cgn csp csn outp2 outn2 vbgain vdd vss gain_stage
 
 * output buffer
 xbuf outp2 outn2 outp outn vbbuf vbtail vdd vss lna_buffer

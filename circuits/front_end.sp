@@ -1,6 +1,6 @@
-* Input stage and gain stage with their off-core inductors
+* Input stage with its off-core inductors
 
-.subckt front_end inp inn cgp cgn csp csn outp2 outn2 vbcg vbgain vdd vss
+.subckt front_end inp inn cgp cgn csp csn vbcg vdd vss
 
 * input shunt inductors
 * Lin is the DC path of M1/M2 and resonates the 1.8 pF of the extracted input node
@@ -13,10 +13,4 @@ xl1p vdd cgp inductor ind=2.29n
 xl1n vdd cgn inductor ind=2.29n
 xl3p vdd csp inductor ind=0.843n
 xl3n vdd csn inductor ind=0.843n
-
-* gain stage with its tuned loads
-xgain cgp cgn csp csn outp2 outn2 vbgain vdd vss lna_gain
-* L5 tunes the gain-stage outputs above the input-stage peak, which flattens the band
-xl5p vdd outp2 inductor ind=1.446n
-xl5n vdd outn2 inductor ind=1.446n
 .ends front_end

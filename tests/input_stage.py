@@ -83,6 +83,7 @@ def run_bench(case, folder):
     with open(os.path.join(ROOT, "benches", "input_stage.sp")) as handle:
         deck = handle.read()
     deck = deck.replace(".include ../circuits/front_end.sp", f".include {ROOT}/tests/cases/input_network.sp")
+    deck = deck.replace(".include ../circuits/gain_stage.sp\n", "")
     deck = deck.replace(".include ../circuits/inductor.sp", f".include {ROOT}/circuits/inductor.sp")
     values = " ".join(f"{name}={value:.10g}" for name, value in netlist_parameters(case).items())
     deck = deck.replace("\n.control", f"\n.param vdd=1.2 {values}\n.control", 1)

@@ -1,4 +1,4 @@
-* Small-signal input stage in place of front_end and bias
+* Small-signal input and gain stages in place of front_end, gain_stage and bias
 
 * Each side has an input node (Lin, Cin and Gin to vss), a common-gate
 * transconductor from cgp to inp with its gate on the opposite input, a
@@ -6,7 +6,7 @@
 * to vdd. The gain stage sums g5 times the CG drain and g7 times the
 * opposite CS drain into a parallel R, L, C load, as M5 to M8 do. The test
 * appends every parameter.
-.subckt front_end inp inn cgp cgn csp csn outp2 outn2 vbcg vbgain vdd vss
+.subckt front_end inp inn cgp cgn csp csn vbcg vdd vss
 
 * input nodes
 linp inp vss {lin}
@@ -38,7 +38,13 @@ r3n csn vdd {r3}
 l3n csn vdd {l3}
 c3n csn vdd {c3}
 
-* gain stage
+* unused port
+rvbcg vbcg vss 1k
+.ends front_end
+
+.subckt gain_stage cgp cgn csp csn outp2 outn2 vbgain vdd vss
+
+* summing transconductors and load
 g5 outn2 vss cgp vss {g5}
 g7 outn2 vss csn vss {g7}
 g6 outp2 vss cgn vss {g5}
@@ -50,10 +56,9 @@ r5n outn2 vdd {r5}
 l5n outn2 vdd {l5}
 c5n outn2 vdd {c5}
 
-* unused ports
-rvbcg vbcg vss 1k
+* unused port
 rvbgain vbgain vss 1k
-.ends front_end
+.ends gain_stage
 
 .subckt bias vdd vss en vbcg vbgain vbbuf vbsink vbdet
 ren en vss 1meg
