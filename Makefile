@@ -96,3 +96,18 @@ CROSSING_BENCHES ?= sparam noise input_stage compression testmode bias_start
 .PHONY: crossings
 crossings: cosim extract
 	python3 tools/crossings.py --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
+
+# Regenerate the model's typical parameters from the block runs
+.PHONY: model-params model-linearity model-detector
+model-params: cosim extract
+	$(SIGNOFF) sim signoff/budlna.toml model --corner typical
+	cp build/signoff/budlna.sim.model/spec/model/typical/budlna.params model/typical.params
+
+# Model records too long for CI, each corner's block runs first
+# (make model-linearity MODEL_CORNERS=typical for one corner)
+MODEL_CORNERS ?= typical slow_cold slow_hot fast_cold
+model-linearity: cosim extract
+	python3 model/records.py linearity --corners $(MODEL_CORNERS)
+
+model-detector: cosim extract
+	python3 model/records.py detector --corners $(MODEL_CORNERS)

@@ -224,11 +224,12 @@ def settle_time(time_axis, signal, edge, end):
     band = 0.1 * abs(final - before)
     if band == 0:
         raise BenchError("the input-stage current does not move with en")
+    # The last fifth of the window must be flat
+    if abs(values[-1] - values[int(0.8 * len(values))]) > 0.01 * abs(final - before):
+        raise BenchError("the input-stage current does not settle within its window")
     outside = numpy.nonzero(numpy.abs(values - final) > band)[0]
     if len(outside) == 0:
         return 0.0
-    if outside[-1] >= len(values) - 21:
-        raise BenchError("the input-stage current does not settle within its window")
     return times[outside[-1] + 1] - edge
 
 
@@ -350,20 +351,20 @@ def write_parameters(path, parameters, settings, command):
 def run_model(settings, params_path, run):
     folder = settings["SIGNOFF_DIR"]
     image = os.path.join(folder, "measure.vvp")
-    if not os.path.isfile(image):
-        sources = [os.path.join(ROOT, "model", "budlna.sv"), os.path.join(ROOT, "model", "measure_tb.sv"),
-                   os.path.join(ROOT, "rtl", "sequencer.sv")]
-        compile_command = ["iverilog", "-g2012", "-Wall", "-s", "measure_tb", f"-Pmeasure_tb.PARAMS=\"{params_path}\"",
-                           "-o", image] + sources
-        result = subprocess.run(compile_command, capture_output=True, text=True)
-        if result.returncode != 0 or result.stderr.strip():
-            raise BenchError(f"iverilog failed: {(result.stderr or result.stdout).strip()}")
+    sources = [os.path.join(ROOT, "model", "budlna.sv"), os.path.join(ROOT, "model", "measure_tb.sv"),
+               os.path.join(ROOT, "rtl", "sequencer.sv")]
+    compile_command = ["iverilog", "-g2012", "-Wall", "-s", "measure_tb", f"-Pmeasure_tb.PARAMS=\"{params_path}\"",
+                       "-o", image] + sources
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise BenchError(f"iverilog failed: {(result.stderr or result.stdout).strip()}")
     started = time.monotonic()
     result = subprocess.run(["vvp", "-n", image, f"+run={run}"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, f"model_{run}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr or "$finish called" not in result.stdout:
-        raise BenchError(f"the model run {run} failed, see model_{run}.log")
+        reasons = [line for line in (result.stdout + result.stderr).splitlines() if "budlna_model" in line or "error" in line.lower()]
+        raise BenchError(f"the model run {run} failed ({reasons[0].strip() if reasons else 'no $finish'}), see model_{run}.log")
     progress(f"model run {run} took {time.monotonic() - started:.1f} s")
     lines = {}
     for line in result.stdout.splitlines():
@@ -400,13 +401,10 @@ def transistor_top(settings):
 
 
 def figures(settings, parameters, checks):
-    # Write the parameters and compile the model
+    # Write the parameters for the model
     params_path = os.path.join(settings["SIGNOFF_DIR"], "budlna.params")
     write_parameters(params_path, parameters, settings,
                      f"signoff sim signoff/budlna.toml model --corner {settings['SIGNOFF_CORNER']}")
-    image = os.path.join(settings["SIGNOFF_DIR"], "measure.vvp")
-    if os.path.exists(image):
-        os.remove(image)
 
     # Gain across the band, two tones at 7 GHz and the noise floor, from the model's output
     progress("model run in Icarus: tones across the band, two tones at 7 GHz, noise")

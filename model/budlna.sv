@@ -29,6 +29,8 @@ module budlna_model #(
     localparam real SOURCE_OHM = 50.0;
     localparam real PI = 3.14159265358979;
 
+    // The defaults are the typical corner's, rounded from model/typical.params
+
     // Signal path at the band points, 6.0 to 8.0 GHz in 250 MHz steps
     // input_*: source EMF to cgp - cgn and csp - csn, loaded by the gain stage
     // gain_*: cgp - cgn and csp - csn to outp2 - outn2, loaded by buffer and detector

@@ -139,7 +139,7 @@ module measure_tb #(
             quiet(7.0e9, 20000);
         end else if (run == "linearity") begin
             for (int k = 0; k < 9; k++) begin
-                for (int step = 0; step <= 40; step++)
+                for (int step = 0; step <= 80; step++)
                     tone(6.0e9 + k * 0.25e9, -40.0 + 0.5 * step, 50, 256);
                 two_tone(6.0e9 + k * 0.25e9, -30.0, 5.0e6, 4000);
             end
