@@ -295,3 +295,25 @@ and the Miller path through Cgd3 and the neutralising capacitors give the
 input a negative resistance. R3 is now 200 Ohm. The same transient then
 settles (0.016 V peak to peak at the input), and NF and S21 moved by less than
 0.07 dB at typical, slow_hot and fast_cold (sparam and noise benches).
+
+Sequencer bench and flow
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seen
+     - Cause
+     - Fix
+   * - lna_en stayed unknown in the stopped-clock case of the sequencer bench
+     - rst_n started low at time zero, so the flops never saw a falling edge
+     - the bench starts rst_n high and pulls it low
+   * - ABC synthesised the sequencer for a clock period of 0
+     - the platform reads the period from clk_period, and the SDC used another name
+     - rtl/sequencer.sdc sets clk_period, so ABC gets 10000 ps
+   * - the bench's low-gain instance did not compile
+     - its name, weak, is a SystemVerilog keyword
+     - renamed low_gain
+   * - a mutant that restarted the timer on a start during a run passed
+     - the first start-during-run case landed outside the enabled count
+     - the bench puts a start in the middle of each of the four phases

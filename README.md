@@ -225,3 +225,18 @@ bias_startup) and the MIM plates swapped in the layout script (caught by LVS).
 | signoff/ | the configurations, the copies of the limits, the crossings configuration, the pending list |
 | doc/ | design review, design failures, per-device noise split |
 | tests/ | the project's own tests (cases/ written here, faults/ with the planted bugs) |
+
+## Model, sequencer and flow
+
+| Bench | Figure | Value | Run |
+|---|---|---|---|
+| model | gain_error_db | within 1 dB at every corner (0.054 dB at fast_cold) | clean runs of `signoff run signoff/budlna.toml --only faults`, extracted core against the model |
+| model | iip3_dbm | -11.19 dBm at fast_cold (stretch -10 dBm) | same run |
+| sequencer | failures, unknown_outputs | 0, 0 | `signoff sim signoff/budlna.toml sequencer` |
+| flow | violations | 0 | `signoff sim signoff/budlna.toml flow` |
+| flow | setup_slack_ns, hold_slack_ns | 2.005 ns, 0.093 ns (worst of slow and fast, 5% derate) | same run, 93 s on 2 threads |
+
+The planted faults cs_inputs_swapped (gain_error_db 9.3 to 11.8 dB) and
+dec_rising_edge (failures 1) were caught in `--only faults` runs. The whole
+`.ci/run` of this tree was not run before it landed, so these figures come
+from the single-bench runs named above.
