@@ -30,7 +30,7 @@ TONE_HZ = 7e9
 DETECTOR_DWELL = 55e-9
 DETECTOR_VOLTS = [0.1, 0.3, 0.45, 1.0]
 
-# Figures from ngspice errors that void a run
+# ngspice messages that void a run
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                    r"can't find|cannot find|singular matrix|not found", re.IGNORECASE)
 
@@ -235,7 +235,6 @@ def settle_time(time_axis, signal, edge, end):
 
 def block_runs(settings):
     parameters = {}
-    temperature = float(settings["SIGNOFF_TEMP"])
 
     # Input stage into the gain stage
     progress("block run 1 of 7, input stage into the gain stage (ac, noise, disabled)")
@@ -330,6 +329,9 @@ def block_runs(settings):
         raise BenchError("det does not settle within its first step")
     parameters["det_filter_ns"] = steps["scale"][first][crossing[0]] * 1e9
     parameters["thr_ratio"] = (rest["thr_low"] - rest["detref_rest"]) / (rest["vth_low"] - rest["detref_rest"])
+    ratio_high = (rest["thr_high"] - rest["detref_high"]) / (rest["vth_high"] - rest["detref_high"])
+    if abs(ratio_high / parameters["thr_ratio"] - 1) > 0.01:
+        raise BenchError("thr does not follow vth through a fixed ratio")
 
     # Enable and disable settling of the input stage
     progress("block run 7 of 7, input-stage current as en toggles (transient)")
@@ -337,7 +339,7 @@ def block_runs(settings):
     current = read_columns(os.path.join(settings["SIGNOFF_DIR"], "enable.txt"), ["current"])
     parameters["enable_settle_ns"] = settle_time(current["scale"], -current["current"], 10.1e-9, 259e-9) * 1e9
     parameters["disable_settle_ns"] = settle_time(current["scale"], -current["current"], 260.1e-9, 509e-9) * 1e9
-    return parameters, checks, temperature
+    return parameters, checks
 
 
 def write_parameters(path, parameters, settings, command):
@@ -438,14 +440,12 @@ def figures(settings, parameters, checks):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="budlna model bench")
-    parser.add_argument("--records", action="store_true", help="also run the linearity and detector sweeps on the model")
-    arguments = parser.parse_args()
+    argparse.ArgumentParser(description="budlna model bench, run by signoff at each corner").parse_args()
     started = time.monotonic()
     try:
         settings = environment()
         progress(f"corner {settings['SIGNOFF_CORNER']}, {settings['SIGNOFF_VDD']} V, {settings['SIGNOFF_TEMP']} C")
-        parameters, checks, _ = block_runs(settings)
+        parameters, checks = block_runs(settings)
         values = figures(settings, parameters, checks)
     except BenchError as error:
         print(f"model: FAIL {error}", file=sys.stderr)
