@@ -231,7 +231,7 @@ bias_startup) and the MIM plates swapped in the layout script (caught by LVS).
 | Bench | Figure | Value | Run |
 |---|---|---|---|
 | model | gain_error_db | within 1 dB at every corner (0.054 dB at fast_cold) | clean runs of `signoff run signoff/budlna.toml --only faults`, extracted core against the model |
-| model | iip3_dbm | -11.19 dBm at fast_cold (stretch -10 dBm) | same run |
+| model | iip3_dbm | -11.70 dBm at slow_cold, -9.68 dBm at slow_hot (stretch -10 dBm) | `signoff sim signoff/budlna.toml model --corner X`, one corner at a time |
 | sequencer | failures, unknown_outputs | 0, 0 | `signoff sim signoff/budlna.toml sequencer` |
 | flow | violations | 0 | `signoff sim signoff/budlna.toml flow` |
 | flow | setup_slack_ns, hold_slack_ns | 2.005 ns, 0.093 ns (worst of slow and fast, 5% derate) | same run, 93 s on 2 threads |
