@@ -296,6 +296,28 @@ input a negative resistance. R3 is now 200 Ohm. The same transient then
 settles (0.016 V peak to peak at the input), and NF and S21 moved by less than
 0.07 dB at typical, slow_hot and fast_cold (sparam and noise benches).
 
+Model
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seen
+     - Cause
+     - Fix
+   * - The first detector run (bias, detector and comparator, ten 60 ns steps at 7 GHz) took 4.5 minutes, and four 55 ns steps still took 86 s a corner.
+     - The 60 devices of the bias block were solved at every picosecond step, and each step needs about four filter time constants.
+     - The bias runs only in an operating point (detector_rest.sp), the transient holds vbdet at the value that it gives and checks that det and detref rest at the same levels within 2 mV, and four steps suffice for the law: 25 s.
+   * - The model compiled, and vvp then stopped with a segmentation fault while reading the parameter file, or printed operand width errors.
+     - In Icarus 13 an int declared inside a for loop of an automatic function crashes vvp, and a case statement on a string compares with the wrong width.
+     - The loop variable is declared at the top of the function, and the names are compared in an if chain.
+   * - Icarus stopped with "Unable to bind variable PARAMS" when the testbench passed its parameter file to the model.
+     - Icarus 13 cannot pass a parameter declared as string from one module to another.
+     - PARAMS is an untyped parameter.
+   * - signoff printed figures such as signoff_header=none for a first command bench that echoed its environment.
+     - signoff reads name=value in a command's output as a figure.
+     - The bench's progress lines carry no equals sign.
+
 Sequencer bench and flow
 ------------------------
 
