@@ -37,7 +37,10 @@ one of the runs below. In all of them the drawn core is simulated from its
 extracted layout (capacitance only, fingers of each device joined with m), and
 the blocks outside the core are simulated from their schematics. This
 combination is called "extracted" below. No figure here comes from the
-schematic of the core or from a model.
+schematic of the core. Figures marked "model" come from the envelope model
+(see The model), whose parameters are taken from block runs of the same
+extracted circuit at the same corner. The logic figures come from Icarus and
+the OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +63,18 @@ schematic of the core or from a model.
      - ``signoff sim signoff/budlna.toml BENCH --corner CORNER --samples 0
        -j 1 --out build/runs/BENCH_CORNER``
      - testmode at all four corners, compression at slow_hot and fast_cold
+   * - records runs
+     - ``make model-detector`` and ``make model-linearity``
+       (model/records.py), each of which first runs ``signoff sim
+       signoff/budlna.toml model --corner CORNER`` and then sweeps the model
+       with that corner's parameters
+     - model bench, model sweeps and a two-tone transistor run at all four
+       corners
+   * - logic runs
+     - ``signoff sim signoff/budlna.toml sequencer --out build/runs/sequencer``
+       and ``signoff sim signoff/budlna.toml flow --out build/runs/flow``
+     - the sequencer bench and reset test in Icarus, the OpenROAD flow at its
+       slow and fast corners
 
 Where a figure appears in more than one run, the runs agree to the printed
 digits.
@@ -331,7 +346,8 @@ corners, and latched pass with a count of 32 at every corner (CI run).
 Electrical characteristics
 --------------------------
 
-All figures are extracted (see How the figures were obtained), referred to a
+All figures but the first IIP3 row, which is from the model, are extracted
+(see How the figures were obtained), referred to a
 50 Ohm differential source and a 100 Ohm differential load, with the losses of
 both bench baluns taken out.
 
@@ -402,6 +418,20 @@ both bench baluns taken out.
      - dBm
      - at least -22
      - compression, plots run and datasheet runs
+   * - Input IIP3 at 7 GHz, two tones 10 MHz apart at -30 dBm each, model
+     - -11.70 (slow_cold)
+     - -10.33
+     - -9.68 (slow_hot)
+     - dBm
+     - stretch, at least -10
+     - model bench, records runs
+   * - Input IIP3 at 7 GHz, two tones at 6.95 and 7.05 GHz at -30 dBm each
+     - -11.31 (slow_cold)
+     - -10.20
+     - -9.77 (slow_hot)
+     - dBm
+     -
+     - make model-linearity, records runs
    * - Supply power, enabled, clock running, 1.2 V, 27 C, typical only
      -
      - 27.26
@@ -418,6 +448,10 @@ both bench baluns taken out.
      - testmode, datasheet runs
 
 The S11 figures also meet the stretch goal of -10 dB at every corner. The
+IIP3 stretch goal is met only at slow_hot. The model's IIP3 is read on the
+model with the corner's parameters, and the second IIP3 row is a transistor
+run of the signal path with the extracted core, read from the third-order
+products at 6.85 and 7.15 GHz. The
 compression bench steps the input from -34 dBm in 1 dB steps and refers the
 power to the device pins. P1dB reads -18.248 dBm at slow_hot and -18.417 dBm
 at fast_cold (datasheet runs), so the maximum above is the slow_hot figure.
@@ -530,6 +564,142 @@ bench, in which the sequencer runs the test under co-simulation, applies
 vdd - vth = 0.10 V and latched pass with a count of 32 at every corner (CI
 run).
 
+.. figure:: plots/detector.png
+   :width: 90%
+
+   Detector output shift (enabled against disabled) against the available
+   power of a 7 GHz tone at the four corners, model. Records run
+   (``make model-detector``, which writes build/model/detector_curve.csv),
+   drawn by ``make plots PLOTS=detector``. The dashed line is the 30 mV limit
+   of the specification at -25 dBm.
+
+The detector curve shows how much margin the test has. On the model, the
+shift at -25 dBm is 397 mV at typical and 276 mV at slow_hot, close to the
+377 mV and 265 mV of the testmode bench on transistors, which feeds the IP
+through a bench balun with 0.18 dB of loss. The shift levels off above about
+-20 dBm, where the detector saturates, and falls to the 30 mV limit near
+-35 dBm at slow_hot.
+
+The model
+---------
+
+The envelope model ``budlna_model`` (model/budlna.sv) stands for the whole IP
+in a chip-level simulation. It carries the complex envelope of the RF signal
+at its carrier, one sample a nanosecond, so a tone costs one sample a clock.
+It contains the gain and phase of both input-stage paths and of the gain
+stage and buffer at nine band points, input-referred noise from a seeded
+generator, a cubic term, the detector's square law and filter, the comparator
+and rtl/sequencer.sv itself, with the pins of the IP. Its ports, equations
+and parameters are described in doc/model.rst.
+
+To use it, compile it with the sequencer and your testbench:
+
+.. code-block:: text
+
+   iverilog -g2012 -s my_tb -o my_tb.vvp model/budlna.sv rtl/sequencer.sv my_tb.sv
+
+and give the instance the parameter file of the corner that you need, for
+example ``budlna_model #(.PARAMS("model/typical.params")) dut (...)``.
+model/typical.params is generated by ``make model-params``. For any other
+corner, run ``signoff sim signoff/budlna.toml model --corner CORNER``, which
+leaves the file in build/signoff/budlna.sim.model/spec/model/CORNER/budlna.params.
+
+The model bench takes every parameter from block runs at the corner and then
+compares the model's gain at 7 GHz with the whole IP on transistors, with the
+extracted core, from the same source into the same load. The specification
+allows 1 dB.
+
+.. list-table:: Model against transistors at 7 GHz (model bench, records runs)
+   :header-rows: 1
+
+   * - Corner
+     - Model gain
+     - Transistor gain, extracted
+     - gain_error_db
+     - Model NF
+   * - typical
+     - 16.30 dB
+     - 16.24 dB
+     - 0.062
+     - 3.44 dB
+   * - slow_cold
+     - 16.02 dB
+     - 15.97 dB
+     - 0.050
+     - 2.95 dB
+   * - slow_hot
+     - 14.82 dB
+     - 14.75 dB
+     - 0.071
+     - 3.99 dB
+   * - fast_cold
+     - 17.62 dB
+     - 17.56 dB
+     - 0.054
+     - 2.81 dB
+
+The model's noise is sized from a .noise run of the signal path with no
+bench balun, so its NF at 7 GHz is close to the 3.41 dB of the noise bench at
+typical, but it is a model figure and not the NF of the specification.
+Sweeps too long for CI run on the model as make targets. ``make model-linearity`` gives P1dB and
+IIP3 across the band at every corner (least model P1dB in band -21.05 dBm at
+slow_cold, 6.5 GHz), and ``make model-detector`` gives the detector curve
+above. Their tables are in doc/model.rst.
+
+Sequencer
+---------
+
+The sequencer (rtl/sequencer.sv) is checked by a self-checking testbench
+around the model (model/sequencer_tb.sv) and by a reset test
+(rtl/sequencer_reset_tb.sv), both in Icarus, and is taken through the kit's
+stock OpenROAD flow on platform ihp-sg13g2 (rtl/flow.sh). The figures below
+are from the logic runs.
+
+.. list-table:: Sequencer bench, -25 dBm tone at 7 GHz, vth = vdd - 0.15 V
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Case
+     - Result
+   * - good LNA
+     - pass, count 32
+   * - en stuck low, gain 10 dB low
+     - fail, count 16 in both
+   * - en toggled with clk stopped
+     - lna_en follows en
+   * - start in each of the four phases of a running test
+     - ignored
+   * - rst_n pulsed with a result latched and during a test
+     - state cleared
+   * - two start pulses one clock apart, then a start right after done
+     - one test of normal length, then a second test, both pass with count 32
+   * - decision valid only around the falling edge of clk
+     - pass, count 32
+   * - failures
+     - 0
+   * - reset test, outputs X or Z after reset (unknown_outputs)
+     - 0
+
+.. list-table:: OpenROAD flow, clk at 100 MHz, 5% derate
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Setup slack
+     - 2.005 ns
+     - 2.542 ns
+   * - Hold slack
+     - 0.369 ns
+     - 0.093 ns
+
+The flow reported 0 violations, which adds up the router's DRC markers,
+antenna violations, failed placement checks, slew, capacitance and fanout
+limits missed at either corner and the markers of the kit's KLayout DRC deck.
+The KLayout count leaves out the kit's 15 chip-level density and fill rules,
+because they apply to the whole chip after fill and not to a small block. The
+routed block has 194 cells.
+
 Rows not met
 ------------
 
@@ -569,6 +739,10 @@ corners beyond the four above. These were run once outside CI
 compression benches find no operating point, so NF and P1dB are not known
 there. At ff, 1.08 V, 85 C with bcs passives, S21 reads 12.90 dB at the band
 edge. Neither case is mended yet.
+
+The stretch goal for IIP3 (at least -10 dBm on the model) is met only at
+slow_hot, and the model reads -11.70 dBm at slow_cold (see Electrical
+characteristics). Stretch goals gate no release.
 
 The input stage cancels the noise of M1/M2 only in part, by choice. The
 cancelling ratio reads about 0.33 at the gain-stage outputs, because full

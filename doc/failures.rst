@@ -134,7 +134,8 @@ and the schematic sizes only set the layout.
 Per-finger netlists too slow for the transient benches
 ------------------------------------------------------
 
-The extracted lna_input held 606 finger devices and the bias 164, and one
+The extracted lna_input of that cut held 606 finger devices and the bias 164
+(582 and 339 in the landed core), and one
 .sp run of the whole IP took 14 s against 1 s on the schematic. The top and
 testmode benches would have exceeded the CI time. tools/merge_fingers.py joins
 the fingers of each device into one instance with m = fingers and the mean

@@ -40,6 +40,10 @@ and sit outside the drawn core. The bench balun (benches/bench_balun.sp) is a
 pair of coupled inductors with series loss, 0.18 dB as printed by the benches,
 and every bench takes its loss out again.
 
+If you integrate or test the IP, start with doc/datasheet.rst, which gives
+the pins, the operating conditions, the characteristics over the corners and
+the test-mode procedure. The envelope model is described in doc/model.rst.
+
 ## Results
 
 The limits are the specification's, held by `signoff run`. The drawn core
@@ -49,7 +53,7 @@ outside the core (gain stage, buffer, detector, comparator and the sequencer's
 kit cells) are not drawn and stay schematic.
 
 The "extracted" figures come from the CI run of this tree on a clean clone
-(`bash .ci/run`, 19 minutes on 8 cores, SIGNOFF OPEN for signoff/budlna.toml
+(`bash .ci/run`, about 26 minutes on 8 cores, SIGNOFF OPEN for signoff/budlna.toml
 and SIGNOFF PASS for signoff/core.toml).
 The "schematic" figures come from
 `signoff sim signoff/budlna.toml BENCH --corner CORNER --schematic` on the same
@@ -78,8 +82,10 @@ fast_cold.
 | Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.20 | 0.17 (slow_cold) | 0.33 | 0.32 (slow_hot) | met |
 | Core input match (core.toml) | at most -8 dB | input_stage | -7.02 dB | -5.18 dB (slow_cold) | -10.00 dB | -9.70 dB (fast_cold) | met |
 | Core bias start (core.toml) | 0.9 to 1.1 | bias_start | not run | | 1.000 | 1.000 at every corner | met |
-| Model agreement, IIP3 stretch | | model | | | | | not built, pending |
-| Sequencer bench, reset test, flow | | sequencer, flow | | | | | not built, pending |
+| Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.062 dB | 0.071 dB (slow_hot) | met |
+| IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -10.33 dBm | -11.70 dBm (slow_cold) | met only at slow_hot, pending |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | sequencer | | | 0, 0 (no corners) | | met |
+| Flow violations, setup and hold slack | 0, at least 0 ns | flow | | | 0, 2.005 ns, 0.093 ns (no corners) | | met |
 
 The S11 stretch goal (-10 dB) is met on the
 extracted core at every corner (worst -10.99 dB at fast_cold). The test-mode
@@ -116,6 +122,10 @@ is on the list in signoff/pending.
 | Print the per-device noise split at typical and slow_hot | `make noise-table` |
 | Check the core against LU.b and the wide-line spacing rules | `make rules` |
 | Run each block's shortest bench at the crossing corners | `make crossings` |
+| Regenerate model/typical.params from the typical block runs | `make model-params` |
+| Sweep the model's P1dB and IIP3 across the band at each corner | `make model-linearity` |
+| Sweep the model's detector shift from -45 to -5 dBm at each corner | `make model-detector` |
+| Draw the datasheet plots in doc/plots (the detector plot after `make model-detector`) | `make plots` |
 
 `make test` builds the co-simulated sequencer, runs the project's own tests
 (tests/run) and the rule script on the drawn core, draws and extracts the
@@ -178,10 +188,16 @@ stage.
 | top | gain_db, bist_pass, count | whole IP from a supply ramp, en low, start through the sequencer under d_cosim | 766 s |
 | input_stage | s11_max_db, Zin and k figures | front end and bias: four .ac runs (input drive, M1 test current, CG and CS drain injections), read by tools/operating_point.py | 2 s |
 | bias_start (core) | current_ratio | bias block alone with its gate-bias loads, started from its zero-current state against its operating point | 7 s |
+| model | gain_error_db, iip3_dbm | seven block decks on transistors give the model's parameters, the model runs in Icarus, and a .ac run of the whole IP gives the transistor gain (model/bench.py) | 63 s |
+| sequencer (no corners) | failures, unknown_outputs | the sequencer bench around three model instances and the reset test, both in Icarus | 2 s |
+| flow (no corners) | violations, setup_slack_ns, hold_slack_ns | the kit's stock OpenROAD flow on rtl/sequencer.sv, slow and fast corners, 5% derate (rtl/flow.sh) | 93 s |
 
-The run times come from an earlier signoff run of the same circuits, with
-eight runs sharing 8 cores, so a bench alone runs faster. The whole `.ci/run`
-of this tree took 19 minutes on 8 cores. The co-simulated sequencer can run
+The run times of the analog benches come from an earlier signoff run of the
+same circuits, with eight runs sharing 8 cores, so a bench alone runs faster.
+Those of model, sequencer and flow come from single-bench runs (`signoff sim
+signoff/budlna.toml BENCH`, model at typical as the first step of
+`make model-detector`, 63 to 78 s over the four corners). The whole
+`.ci/run` of this tree took about 26 minutes on 8 cores. The co-simulated sequencer can run
 only once in a deck, so the benches that need the balun loss load
 benches/balun_loss.cir after their main analysis. The tests of tests/run check
 the noise bench on a matched 7.656 dB attenuator at 85 C, the input-stage
@@ -219,11 +235,12 @@ bias_startup) and the MIM plates swapped in the layout script (caught by LVS).
 |---|---|
 | circuits/ | one block a file, the front end with its inductors, the inductor model and the top `budlna` |
 | benches/ | ngspice benches and the bench balun |
-| rtl/ | the sequencer and its d_cosim wrapper |
+| rtl/ | the sequencer, its d_cosim wrapper, its reset test and the OpenROAD flow script |
+| model/ | the envelope model, its block decks and command bench, and the sequencer bench around it |
 | layout/ | the script that draws the core, and its extraction configuration |
-| tools/ | the operating-point measurement, the noise split, the finger merge, the rule script and the crossing runner |
+| tools/ | the operating-point measurement, the noise split, the finger merge, the rule script, the crossing runner and the plot script |
 | signoff/ | the configurations, the copies of the limits, the crossings configuration, the pending list |
-| doc/ | design review, design failures, per-device noise split |
+| doc/ | datasheet and its plots, model guide, design review, design failures, per-device noise split |
 | tests/ | the project's own tests (cases/ written here, faults/ with the planted bugs) |
 
 ## Model, sequencer and flow
