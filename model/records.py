@@ -57,6 +57,14 @@ def transistor_iip3(settings):
     return min(sides)
 
 
+def write_table(name, header, lines):
+    path = os.path.join(OUTPUT, name)
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        handle.writelines(line + "\n" for line in lines)
+    bench.progress(f"wrote {path}")
+
+
 def p1db(dbm, gains):
     # First point 1 dB under the small-signal gain, interpolated
     target = gains[0] - 1
@@ -81,23 +89,21 @@ def linearity(corners):
             sweep = tones[numpy.abs(tones[:, 0] - hertz) < 1e3]
             gains = bench.transducer_db(sweep[:, 3] + 1j * sweep[:, 4], sweep[:, 2])
             rows.append((corner, hertz / 1e9, gains[0], p1db(sweep[:, 1], gains), bench.iip3_dbm(pair)))
-    path = os.path.join(OUTPUT, "linearity.csv")
-    with open(path, "w") as handle:
-        handle.write("corner,frequency_ghz,gain_db,p1db_in_dbm,iip3_dbm\n")
-        for row in rows:
-            handle.write(f"{row[0]},{row[1]:.3f},{row[2]:.3f},{row[3]:.2f},{row[4]:.2f}\n")
-    bench.progress(f"wrote {path}")
+    write_table("linearity.csv", "corner,frequency_ghz,gain_db,p1db_in_dbm,iip3_dbm",
+                [f"{row[0]},{row[1]:.3f},{row[2]:.3f},{row[3]:.2f},{row[4]:.2f}" for row in rows])
     print(f"{'corner':<10} {'GHz':>5} {'gain dB':>8} {'P1dB dBm':>9} {'IIP3 dBm':>9}")
     for row in rows:
         print(f"{row[0]:<10} {row[1]:5.2f} {row[2]:8.2f} {row[3]:9.2f} {row[4]:9.2f}")
-    path = os.path.join(OUTPUT, "iip3_transistors.csv")
-    with open(path, "w") as handle:
-        handle.write("corner,model_iip3_dbm,transistor_iip3_dbm\n")
-        for corner, value in checks:
-            model = [row[4] for row in rows if row[0] == corner and abs(row[1] - 7.0) < 1e-6][0]
-            handle.write(f"{corner},{model:.2f},{value:.2f}\n")
-            print(f"{corner:<10} IIP3 at 7 GHz: model {model:.2f} dBm, transistors {value:.2f} dBm (signal path, 6.95 and 7.05 GHz)")
-    bench.progress(f"wrote {path}")
+
+    # Set the model's IIP3 at 7 GHz beside the transistors' own
+    pairs = []
+    for corner, value in checks:
+        model = [row[4] for row in rows if row[0] == corner and abs(row[1] - 7.0) < 1e-6][0]
+        pairs.append((corner, model, value))
+    write_table("iip3_transistors.csv", "corner,model_iip3_dbm,transistor_iip3_dbm",
+                [f"{corner},{model:.2f},{value:.2f}" for corner, model, value in pairs])
+    for corner, model, value in pairs:
+        print(f"{corner:<10} IIP3 at 7 GHz: model {model:.2f} dBm, transistors {value:.2f} dBm (signal path, 6.95 and 7.05 GHz)")
 
 
 def detector(corners):
@@ -110,12 +116,8 @@ def detector(corners):
             raise bench.BenchError(f"the detector run at {corner} printed too few results")
         for level in levels:
             rows.append((corner, level[1], 1000 * (level[2] - level[3])))
-    path = os.path.join(OUTPUT, "detector_curve.csv")
-    with open(path, "w") as handle:
-        handle.write("corner,input_dbm,shift_mv\n")
-        for row in rows:
-            handle.write(f"{row[0]},{row[1]:.1f},{row[2]:.2f}\n")
-    bench.progress(f"wrote {path}")
+    write_table("detector_curve.csv", "corner,input_dbm,shift_mv",
+                [f"{row[0]},{row[1]:.1f},{row[2]:.2f}" for row in rows])
     for corner in corners:
         picked = [row for row in rows if row[0] == corner and row[1] in (-45.0, -35.0, -25.0, -15.0, -5.0)]
         print(f"{corner:<10} " + "  ".join(f"{row[1]:.0f} dBm {row[2]:7.1f} mV" for row in picked))

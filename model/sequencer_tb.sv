@@ -142,6 +142,17 @@ module sequencer_tb;
 
     realtime run_ns;
 
+    // Wait for a test begun at started and check that it passed in full
+    task automatic expect_full_run(input realtime started, input string what);
+        realtime finished;
+        bit seen;
+        wait_done(RUN_CLOCKS_MAX, seen, finished);
+        expect_true(seen && finished - started == run_ns && good_pass === 1'b1
+                    && good_count == 6'(FULL_COUNT),
+                    $sformatf("%s: pass %b count %0d in %0.0f ns",
+                              what, good_pass, good_count, finished - started));
+    endtask
+
     // Toggle en with the clock stopped
     task automatic test_enable_without_clock();
         real on_db, off_db;
@@ -239,17 +250,12 @@ module sequencer_tb;
         expect_true(!seen && good_count == 6'd0, "a test stopped by reset never reports");
 
         pulse_start(started);
-        wait_done(RUN_CLOCKS_MAX, seen, finished);
-        expect_true(seen && finished - started == run_ns && good_pass === 1'b1
-                    && good_count == 6'(FULL_COUNT),
-                    $sformatf("next test after reset: pass %b count %0d in %0.0f ns",
-                              good_pass, good_count, finished - started));
+        expect_full_run(started, "next test after reset");
     endtask
 
     // Start twice in a row
     task automatic test_back_to_back();
-        realtime started, again, finished;
-        bit seen;
+        realtime started, again;
         $display("sequencer_tb: two starts back to back");
         @(negedge clk);
         start = 1'b1;
@@ -260,20 +266,13 @@ module sequencer_tb;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
-        wait_done(RUN_CLOCKS_MAX, seen, finished);
-        expect_true(seen && finished - started == run_ns && good_count == 6'(FULL_COUNT),
-                    $sformatf("two pulses one clock apart: count %0d in %0.0f ns",
-                              good_count, finished - started));
+        expect_full_run(started, "two pulses one clock apart");
 
         // Start again on the first falling edge after done
         pulse_start(again);
         repeat (6) @(negedge clk);
         expect_true(good_done === 1'b0, "a start right after done begins a new test");
-        wait_done(RUN_CLOCKS_MAX, seen, finished);
-        expect_true(seen && finished - again == run_ns && good_pass === 1'b1
-                    && good_count == 6'(FULL_COUNT),
-                    $sformatf("start right after done: pass %b count %0d in %0.0f ns",
-                              good_pass, good_count, finished - again));
+        expect_full_run(again, "start right after done");
     endtask
 
     // Count decisions valid only around the falling edge
