@@ -153,6 +153,19 @@ module sequencer_tb;
                               what, good_pass, good_count, finished - started));
     endtask
 
+    // Drive en with the clock stopped and read the settled output
+    task automatic drive_en_stopped(input bit level, output real out_db);
+        en = level;
+        directed_en = level;
+        #1;
+        if (level)
+            expect_true(directed_lna_en === 1'b1, "lna_en follows en high with the clock stopped");
+        else
+            expect_true(directed_lna_en === 1'b0, "lna_en follows en low with the clock stopped");
+        #400;
+        out_db = output_db(good_out_re, good_out_im);
+    endtask
+
     // Toggle en with the clock stopped
     task automatic test_enable_without_clock();
         real on_db, off_db;
@@ -165,19 +178,8 @@ module sequencer_tb;
         rst_n = 1'b1;
         directed_rst_n = 1'b1;
 
-        en = 1'b1;
-        directed_en = 1'b1;
-        #1;
-        expect_true(directed_lna_en === 1'b1, "lna_en follows en high with the clock stopped");
-        #400;
-        on_db = output_db(good_out_re, good_out_im);
-
-        en = 1'b0;
-        directed_en = 1'b0;
-        #1;
-        expect_true(directed_lna_en === 1'b0, "lna_en follows en low with the clock stopped");
-        #400;
-        off_db = output_db(good_out_re, good_out_im);
+        drive_en_stopped(1'b1, on_db);
+        drive_en_stopped(1'b0, off_db);
         expect_true(on_db - off_db > 20.0,
                     $sformatf("model output %.1f dB enabled and %.1f dB disabled with the clock stopped",
                               on_db, off_db));
