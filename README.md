@@ -53,7 +53,7 @@ outside the core (gain stage, buffer, detector, comparator and the sequencer's
 kit cells) are not drawn and stay schematic.
 
 The "extracted" figures come from the CI run of this tree on a clean clone
-(`bash .ci/run`, 27.5 minutes on 8 cores, SIGNOFF OPEN for signoff/budlna.toml
+(`bash .ci/run`, 24.4 minutes on 8 cores, SIGNOFF OPEN for signoff/budlna.toml
 and SIGNOFF PASS for signoff/core.toml).
 The "schematic" figures come from
 `signoff sim signoff/budlna.toml BENCH --corner CORNER --schematic` on the same
@@ -197,7 +197,7 @@ same circuits, with eight runs sharing 8 cores, so a bench alone runs faster.
 Those of model, sequencer and flow come from single-bench runs (`signoff sim
 signoff/budlna.toml BENCH`, model at typical as the first step of
 `make model-detector`, 63 to 78 s over the four corners). The whole
-`.ci/run` of this tree took 27.5 minutes on 8 cores. The co-simulated sequencer can run
+`.ci/run` of this tree took 24.4 minutes on 8 cores. The co-simulated sequencer can run
 only once in a deck, so the benches that need the balun loss load
 benches/balun_loss.cir after their main analysis. The tests of tests/run check
 the noise bench on a matched 7.656 dB attenuator at 85 C, the input-stage
