@@ -43,13 +43,13 @@ pending:
 clean:
 	rm -rf build
 
-# Print the per-device noise split at typical and slow_hot
+# Print each device group's term of F - 1 at typical and slow_hot
 # (make noise-table NOISE_FLAGS=--schematic for the schematic of the core)
 NOISE_CORNERS ?= typical slow_hot
 NOISE_FLAGS ?=
 noise-table: cosim extract
 	@for corner in $(NOISE_CORNERS); do \
-	  echo "== noise split at $$corner ($(if $(NOISE_FLAGS),schematic,extracted core))"; \
+	  echo "== terms of F - 1 at $$corner ($(if $(NOISE_FLAGS),schematic,extracted core))"; \
 	  $(SIGNOFF) sim signoff/budlna.toml noise --corner $$corner $(NOISE_FLAGS) | head -n 1 || exit 1; \
 	  python3 tools/noise_table.py build/signoff/budlna.sim.noise/spec/noise/$$corner/noise_split.raw || exit 1; \
 	done

@@ -726,7 +726,7 @@ signoff/pending.
      - at most 4.5 dB
      - 4.69 dB (slow_hot)
      - 4.08 dB at typical, 3.49 dB at slow_cold, 3.37 dB at fast_cold. The
-       common-source pair alone is 0.38 to 0.70 of F - 1.
+       common-source pair alone adds 0.38 to 0.70 to F - 1.
 
 Both misses lie at the band edges. At slow_hot S21 is below 13 dB from 6.0
 to about 6.01 GHz and from about 7.73 to 8.0 GHz, and NF is above 4.5 dB from

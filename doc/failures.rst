@@ -275,12 +275,12 @@ table in the loop (sparam and noise benches at typical and slow_hot):
      - 4.69 dB
      - 12.34 dB (slow_hot)
 
-The CS pair alone is 0.38 to 0.70 of F - 1 (make noise-table), near its bound
+The CS pair alone adds 0.38 to 0.70 to F - 1 (make noise-table), near its bound
 of gamma / (gm3 Rs), because the extracted fingers carry 2.4 fF of overlap
-each and gm3 at 4.5 mA is only about 55 mS. With full cancelling (the M1/M2
-share held at 0.05), the same search read 4.69 dB at typical and 5.28 dB at
+each and gm3 at 4.5 mA is only about 55 mS. With full cancelling (M1/M2
+adding 0.05 to F - 1), the same search read 4.69 dB at typical and 5.28 dB at
 slow_hot, so the landed cut cancels M1's noise only partly (k = 0.33 at the
-outputs) and keeps 0.14 to 0.20 of F from M1/M2. Current does not close the
+outputs) and M1/M2 still add 0.14 to 0.20 to F - 1. Current does not close the
 gap within 30 mW.
 
 Oscillation at fast_cold

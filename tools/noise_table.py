@@ -1,104 +1,170 @@
 #!/usr/bin/env python3
-"""Noise split
+"""Terms of F - 1 by device
 
 """
 
+import argparse
 import re
 import sys
 
 import numpy as np
 
 GROUPS = [
-    (r"xfront\.xin\.xm[12]$", "M1/M2 (CG pair)"),
-    (r"xfront\.xin\.xm[34]$", "M3/M4 (CS pair)"),
-    (r"xfront\.xin\.xr1[pn]$", "R1"),
-    (r"xfront\.xin\.xr3[pn]$", "R3"),
-    (r"xfront\.xin\.xrb\d$", "input gate resistors"),
-    (r"xfront\.xin\.", "input stage, other"),
-    (r"xfront\.xlin[pn]\.", "Lin"),
-    (r"xfront\.xl1[pn]\.", "L1"),
-    (r"xfront\.xl3[pn]\.", "L3"),
-    (r"xfront\.xl5[pn]\.", "L5"),
-    (r"xfront\.xgain\.xm\d$", "M5 to M8 (gain stage)"),
-    (r"xfront\.xgain\.xr5[pn]$", "R5"),
-    (r"xfront\.xgain\.", "gain stage, other"),
-    (r"xbuf\.", "buffer"),
-    (r"xdet\.", "detector"),
-    (r"xbias\.", "bias"),
-    (r"xbi\.", "input balun"),
+    (r"^xdut\.xfront\.xin\.xm[12]$", "M1/M2 (CG pair)"),
+    (r"^xdut\.xfront\.xin\.xm[34]$", "M3/M4 (CS pair)"),
+    (r"^xdut\.xfront\.xin\.xr1[pn]$", "R1"),
+    (r"^xdut\.xfront\.xin\.xr3[pn]$", "R3"),
+    (r"^xdut\.xfront\.xin\.xrb\d$", "input gate resistors"),
+    (r"^xdut\.xfront\.xin\.", "input stage, other"),
+    (r"^xdut\.xfront\.xlin[pn]\.", "Lin"),
+    (r"^xdut\.xfront\.xl1[pn]\.", "L1"),
+    (r"^xdut\.xfront\.xl3[pn]\.", "L3"),
+    (r"^xdut\.xgain\.xl5[pn]\.", "L5"),
+    (r"^xdut\.xgain\.xgain\.xm\d$", "M5 to M8 (gain stage)"),
+    (r"^xdut\.xgain\.xgain\.xr5[pn]$", "R5"),
+    (r"^xdut\.xgain\.", "gain stage, other"),
+    (r"^xdut\.xbuf\.", "buffer"),
+    (r"^xdut\.xdet\.", "detector"),
+    (r"^xdut\.xbias\.", "bias"),
+    (r"^xdut\.(xcmp|xclk|xseq)\.", "comparator and clock"),
+    (r"^xbi\.", "input balun"),
+    (r"^[^.]+$", "bench pins"),
     (r"", "other"),
 ]
+
+# Handled as benches/noise.sp handles them
+SOURCE = "rsrc"
+INPUT_BALUN = ("xbi.rp", "xbi.rs")
+RECEIVER = ("xbo.rp", "xbo.rs")
+NEEDED = ("frequency", "onoise_spectrum", "onoise_" + SOURCE, "source_290k", "nf_total_db")
+TOLERANCE = 1e-6
+
+
+def fail(message):
+    raise SystemExit(f"noise_table: {message}")
 
 
 def read_raw(path):
     """Return the variable names and the value matrix of an ASCII raw file."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        fail(f"cannot read {path} ({error.strerror})")
     try:
         count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
         points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         names = [lines[start + i].split()[1] for i in range(count)]
         values_at = lines.index("Values:") + 1
+        numbers = [float(line.split()[-1]) for line in lines[values_at:] if line.split()]
     except (StopIteration, ValueError, IndexError) as error:
-        raise SystemExit(f"noise_table: {path} is not an ASCII raw file ({error})")
-    numbers = []
-    for line in lines[values_at:]:
-        fields = line.split()
-        if fields:
-            numbers.append(float(fields[-1]))
-    if len(numbers) != count * points:
-        raise SystemExit(f"noise_table: {path} holds {len(numbers)} values, expected {count * points}")
-    return names, np.array(numbers).reshape(points, count)
+        fail(f"{path} is not an ASCII raw file ({error})")
+    if len(numbers) != count * points or points == 0:
+        fail(f"{path} holds {len(numbers)} values, expected {count * points}")
+    values = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        fail(f"{path} holds values that are not numbers")
+    return names, values
 
 
-def device_of(name):
-    """Return the instance path of a device's total noise, or None for a part."""
-    match = re.fullmatch(r"onoise_n\.xdut\.(.+)\.n(?:sg13_lv_nmos|sg13_lv_pmos|r1)", name)
-    if match:
-        return match.group(1)
-    match = re.fullmatch(r"onoise_r\.(.+)", name)
-    if match and match.group(1).endswith(("_thermal", "_1overf")):
-        return None
-    if match and not match.group(1).startswith(("rsrc", "xbo.", "rload")):
-        return match.group(1).replace("xdut.", "", 1)
-    return None
+def device_totals(names):
+    """Return the noise vectors that are a device's total, not one of its parts."""
+    vectors = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+
+    # A part is its device's total followed by an underscore and the part's name
+    def is_part(name):
+        return any(name[index] == "_" and name[:index] in vectors for index in range(len("onoise_") + 1, len(name)))
+
+    return sorted(name for name in vectors if not is_part(name))
+
+
+def instance_of(vector):
+    """Return the instance path of a device's total noise vector."""
+    name = vector[len("onoise_"):]
+    match = re.fullmatch(r"([a-z])\.(.+)", name)
+    if not match:
+        return name
+
+    # A kit device is one element inside the kit's subcircuit, named for its model
+    path = match.group(2)
+    if match.group(1) == "n":
+        path = path.rsplit(".", 1)[0]
+    return path
+
+
+def terms_of_f(names, values):
+    """Return the frequencies, each device's term of F - 1 and the bench's F - 1."""
+    column = {}
+    for index, name in enumerate(names):
+        column.setdefault(name, index)
+    for needed in NEEDED:
+        if needed not in column:
+            fail(f"{needed} is missing")
+    frequency = values[:, column["frequency"]]
+    source_290k = values[:, column["source_290k"]]
+    scale = source_290k / values[:, column["onoise_" + SOURCE]] ** 2
+
+    # Check that the devices add up to the whole output noise
+    totals = device_totals(names)
+    power = {instance_of(name): values[:, column[name]] ** 2 for name in totals}
+    whole = values[:, column["onoise_spectrum"]] ** 2
+    if len(power) != len(totals) or np.max(abs(sum(power.values()) / whole - 1)) > TOLERANCE:
+        fail("the devices' noise does not add up to the whole output noise")
+
+    # Take the input balun to 290 K and leave out the source and the receiver
+    terms = {}
+    for device, noise in power.items():
+        if device == SOURCE or device in RECEIVER:
+            continue
+        if device in INPUT_BALUN:
+            noise = scale * noise
+        terms[device] = noise / source_290k
+    bench = 10 ** (values[:, column["nf_total_db"]] / 10) - 1
+    return frequency, terms, bench
+
+
+def group_of(device):
+    return next(label for pattern, label in GROUPS if re.search(pattern, device))
+
+
+def print_rows(title, rows, picks, digits):
+    print(f"{title:<34}" + "".join(f"{frequency / 1e9:>8.1f} GHz" for frequency in picks[1]))
+    for label, term in sorted(rows.items(), key=lambda item: (-max(item[1][picks[0]]), item[0])):
+        print(f"{label:<34}" + "".join(f"{term[i]:>12.{digits}f}" for i in picks[0]))
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: noise_table.py RUN_FOLDER/noise_split.raw")
-    names, values = read_raw(sys.argv[1])
-    column = {name: index for index, name in enumerate(names)}
-    for needed in ("frequency", "source_290k"):
-        if needed not in column:
-            raise SystemExit(f"noise_table: {needed} is missing from {sys.argv[1]}")
-    frequency = values[:, column["frequency"]]
-    source = values[:, column["source_290k"]]
+    parser = argparse.ArgumentParser(description="Terms of F - 1 from the noise bench's noise_split.raw")
+    parser.add_argument("raw", help="RUN_FOLDER/noise_split.raw")
+    parser.add_argument("--devices", action="store_true", help="one row a device instead of a group")
+    arguments = parser.parse_args()
 
-    # Sum each group's noise power over the source's own
-    shares = {}
-    seen = set()
-    for name, index in column.items():
-        device = device_of(name)
-        if device is None or name in seen:
-            continue
-        seen.add(name)
-        label = next(label for pattern, label in GROUPS if re.search(pattern, device))
-        shares[label] = shares.get(label, 0) + values[:, index] ** 2 / source
+    names, values = read_raw(arguments.raw)
+    frequency, terms, bench = terms_of_f(names, values)
 
-    # Print the table at the band edges and centre
+    # Print the terms at the band edges and centre
     picks = [int(np.argmin(abs(frequency - f))) for f in (6e9, 7e9, 8e9)]
-    print(f"{'group':<26}" + "".join(f"{frequency[i] / 1e9:>8.1f} GHz" for i in picks))
-    for label, share in sorted(shares.items(), key=lambda item: -max(item[1][picks])):
-        print(f"{label:<26}" + "".join(f"{share[i]:>12.3f}" for i in picks))
-    total = sum(shares.values())
-    print(f"{'sum of the groups':<26}" + "".join(f"{total[i]:>12.3f}" for i in picks))
+    picks = (picks, frequency[picks])
+    if arguments.devices:
+        print_rows("term of F - 1 (device)", terms, picks, 4)
+    else:
+        groups = {}
+        for device, term in terms.items():
+            label = group_of(device)
+            groups[label] = groups.get(label, 0) + term
+        print_rows("term of F - 1 (group)", groups, picks, 3)
+    total = sum(terms.values())
+    digits = 4 if arguments.devices else 3
+    print(f"{'sum of the terms':<34}" + "".join(f"{total[i]:>12.{digits}f}" for i in picks[0]))
+    print(f"{'bench F - 1 (nf_total_db)':<34}" + "".join(f"{bench[i]:>12.{digits}f}" for i in picks[0]))
 
-    # Take F - 1 from the whole output noise as the bench does
-    if "nf_total_db" in column:
-        bench = 10 ** (values[:, column["nf_total_db"]] / 10) - 1
-        print(f"{'F - 1 of the bench':<26}" + "".join(f"{bench[i]:>12.3f}" for i in picks))
+    # Hold the sum to the bench's F - 1 before the input balun loss is taken out
+    worst = float(np.max(abs(total - bench) / (1 + bench)))
+    if worst > TOLERANCE:
+        fail(f"the terms add up to {worst:.2g} away from the bench's F - 1 (nf_total_db)")
+    print(f"noise_table: the terms add up to the bench's F - 1 (nf_total_db, input balun loss not taken out) "
+          f"within {TOLERANCE:g} at every frequency")
 
 
 if __name__ == "__main__":

@@ -97,8 +97,8 @@ planted faults (SIGNOFF PASS in the CI run).
 The cancelling ratio is a choice, not a miss of its row. Full cancelling of
 M1's noise (k = 1 at the gain-stage outputs) read 0.6 dB worse NF at slow_hot
 on the extracted core, because the CS pair's own noise grows faster than
-M1's falls, so the landed cut holds k at 0.33 and leaves M1/M2 at 0.14 to
-0.20 of F - 1 (doc/noise_split.txt). doc/design_review.rst and
+M1's falls, so the landed cut holds k at 0.33, and M1/M2 still add 0.14 to
+0.20 to F - 1 (doc/noise_split.txt). doc/design_review.rst and
 doc/failures.rst give the runs behind this, the three recorded attempts at
 the NF row and every design failure met. The crossing corners are in
 doc/crossings.rst. Everything that is not met or not built is listed, with
@@ -119,7 +119,7 @@ is on the list in signoff/pending.
 | Run the main job, the whole circuit at typical | `make top` |
 | Run every test and every check | `make test` |
 | Draw and extract the core | `make extract` |
-| Print the per-device noise split at typical and slow_hot | `make noise-table` |
+| Print each device group's term of F - 1 at typical and slow_hot | `make noise-table` |
 | Check the core against LU.b and the wide-line spacing rules | `make rules` |
 | Run each block's shortest bench at the crossing corners | `make crossings` |
 | Regenerate model/typical.params from the typical block runs | `make model-params` |
@@ -238,9 +238,9 @@ bias_startup) and the MIM plates swapped in the layout script (caught by LVS).
 | rtl/ | the sequencer, its d_cosim wrapper, its reset test and the OpenROAD flow script |
 | model/ | the envelope model, its block decks and command bench, and the sequencer bench around it |
 | layout/ | the script that draws the core, and its extraction configuration |
-| tools/ | the operating-point measurement, the noise split, the finger merge, the rule script, the crossing runner and the plot script |
+| tools/ | the operating-point measurement, the table of noise terms, the finger merge, the rule script, the crossing runner and the plot script |
 | signoff/ | the configurations, the copies of the limits, the crossings configuration, the pending list |
-| doc/ | datasheet and its plots, model guide, design review, design failures, per-device noise split |
+| doc/ | datasheet and its plots, model guide, design review, design failures, terms of F - 1 by device group |
 | tests/ | the project's own tests (cases/ written here, faults/ with the planted bugs) |
 
 ## Model, sequencer and flow
