@@ -22,7 +22,8 @@ top: cosim extract
 	$(SIGNOFF) sim signoff/budlna.toml top --corner typical
 
 # Run every check of every configuration
-test: cosim
+# The tests simulate the extracted input stage, so extract comes first.
+test: cosim extract
 	bash tests/run
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory signoff

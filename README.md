@@ -127,8 +127,8 @@ is on the list in signoff/pending.
 | Sweep the model's detector shift from -45 to -5 dBm at each corner | `make model-detector` |
 | Draw the datasheet plots in doc/plots (the detector plot after `make model-detector`) | `make plots` |
 
-`make test` builds the co-simulated sequencer, runs the project's own tests
-(tests/run) and the rule script on the drawn core, draws and extracts the
+`make test` builds the co-simulated sequencer, draws and extracts the core,
+runs the project's own tests (tests/run) and the rule script on the drawn
 core, then runs `signoff run` on each configuration in signoff/, and prints
 signoff/pending. `.ci/run` installs what it needs and calls `make test`.
 
@@ -200,9 +200,12 @@ signoff/budlna.toml BENCH`, model at typical as the first step of
 `.ci/run` of this tree took 24.4 minutes on 8 cores. The co-simulated sequencer can run
 only once in a deck, so the benches that need the balun loss load
 benches/balun_loss.cir after their main analysis. The tests of tests/run check
-the noise bench on a matched 7.656 dB attenuator at 85 C, the input-stage
-measurement on a small-signal network of known Zin and k, the finger merge,
-and the layout rule script on layouts that the test draws.
+the noise bench on a matched 7.656 dB attenuator at 85 C, the noise table's
+terms of F - 1 on the same attenuator between ideal baluns against their hand
+values, the input-stage measurement on a small-signal network of known Zin
+and k, the finger merge, the merged against the finger-by-finger extracted
+lna_input in the input-stage bench at typical (gain, S11, Zin and k), and the
+layout rule script on layouts that the test draws.
 
 ## Drawn core
 
