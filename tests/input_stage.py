@@ -122,21 +122,29 @@ def run_post(folder):
     return subprocess.run(POST, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
 
+def tolerance_of(name, value):
+    return 0.02 if name.endswith("_deg") or name.endswith("_db") else 2e-3 * abs(value)
+
+
 def check_known_answers(work):
     worst_index = {}
+    hand_curves = {}
+    results = {}
     for label, case in CASES.items():
         print(f"input_stage: network tuned {label}, through benches/input_stage.sp and tools/operating_point.py", flush=True)
         folder = os.path.join(work, label)
         os.makedirs(folder)
         zin, ratio, node_ratio, weight = hand_responses(case)
         want = hand_figures(zin, ratio, node_ratio, weight)
-        worst_index[label] = {name: WORST[name](values) for name, values in curves(zin, ratio).items()}
+        hand_curves[label] = curves(zin, ratio)
+        worst_index[label] = {name: WORST[name](values) for name, values in hand_curves[label].items()}
         got, post = run_bench(case, folder)
+        results[label] = got
         record(f"{label}_post_exit", post.returncode == 0, f"exit {post.returncode} {post.stderr.strip()}")
 
         # Compare every figure with the hand result
         for name, value in want.items():
-            tolerance = 0.02 if name.endswith("_deg") or name.endswith("_db") else 2e-3 * abs(value)
+            tolerance = tolerance_of(name, value)
             if name not in got:
                 record(f"{label}_{name}", False, f"not printed (want {value:.6g})")
                 continue
@@ -156,11 +164,22 @@ def check_known_answers(work):
                       if name in got and abs(figures[name] - got[name]) > 0.05 * max(abs(figures[name]), 1)]
             record(f"{label}_catches_{mistake.replace(' ', '_')}", bool(caught), f"{mistake} moves {', '.join(caught) or 'nothing'}")
 
-    # Check that the two networks order every worst differently
+    # Check that the measurement takes each worst at its own network's frequency
+    # The two networks put every worst at different frequencies with unequal
+    # values, so a worst read at a fixed point, or at the other network's, fails.
     for name in WORST:
-        low, high = worst_index["low"][name], worst_index["high"][name]
-        record(f"order_{name}", low != high,
-               f"worst at {BAND_HZ[low] / 1e9:.3f} GHz (low) and {BAND_HZ[high] / 1e9:.3f} GHz (high)")
+        notes = []
+        ok = True
+        for label, other in (("low", "high"), ("high", "low")):
+            curve = hand_curves[label][name]
+            own, elsewhere = curve[worst_index[label][name]], curve[worst_index[other][name]]
+            tolerance = tolerance_of(name, own)
+            value = results[label].get(name)
+            ok = ok and abs(own - elsewhere) > tolerance and value is not None and abs(value - own) <= tolerance
+            notes.append(f"{label} {value if value is None else f'{value:.6g}'} (worst {own:.6g} at "
+                         f"{BAND_HZ[worst_index[label][name]] / 1e9:.3f} GHz, {elsewhere:.6g} at "
+                         f"{BAND_HZ[worst_index[other][name]] / 1e9:.3f} GHz)")
+        record(f"order_{name}", ok, "; ".join(notes))
     return os.path.join(work, "low")
 
 
