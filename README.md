@@ -50,7 +50,10 @@ The limits are the specification's, held by `signoff run`. The drawn core
 (lna_input and bias) is extracted, and every row of the whole IP simulates it.
 signoff reports these rows as met "on the schematic", because the blocks
 outside the core (gain stage, buffer, detector, comparator and the sequencer's
-kit cells) are not drawn and stay schematic.
+kit cells) are not drawn and stay schematic. The status "met, schematic
+blocks" marks these rows, and signoff/pending lists the undrawn blocks
+(schematic_blocks). The core's input match is simulated with the gain stage's
+schematic as its load.
 
 The "extracted" figures come from the CI run of this tree on a clean clone
 (`bash .ci/run`, 24.4 minutes on 8 cores, SIGNOFF OPEN for signoff/budlna.toml
@@ -67,23 +70,23 @@ fast_cold.
 |---|---|---|---|---|---|---|---|
 | S21, least over 6 to 8 GHz | at least 13 dB | sparam | 9.83 dB | 7.64 dB (slow_hot) | 13.68 dB | 12.34 dB (slow_hot) | missed, pending |
 | NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.96 dB | 5.89 dB (slow_hot) | 4.08 dB | 4.69 dB (slow_hot) | missed, pending |
-| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -7.78 dB | -7.57 dB (slow_hot) | -11.20 dB | -10.99 dB (fast_cold) | met |
-| mu, least over 0.5 to 20 GHz | above 1 | sparam | 2.03 | 1.63 (slow_cold) | 2.12 | 1.99 (slow_hot) | met |
-| Input P1dB at 7 GHz | at least -22 dBm | compression | not run | not run | -18.25 dBm | -19.13 dBm (slow_cold) | met |
-| Supply power | at most 30 mW | power | not run | typical only | 27.26 mW | typical only | met |
-| Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 377 mV | 265 mV (slow_hot) | met |
-| Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 15.73 dB | 14.26 dB (slow_hot) | met |
-| Built-in test passes | pass latched | top | not run | not run | pass, count 32 | pass, count 32 at every corner | met |
-| Bias current after start from zero | 0.9 to 1.1 | startup | not run | not run | 0.9986 | 0.9976 (slow_hot) | met |
-| Output ripple, no input | at most 2 mV | startup | not run | not run | 0.012 mV | 0.028 mV (slow_cold) | met |
-| NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.66 to 4.30 dB | | met |
-| Decisions under mismatch, 10 samples | every one right | testmode | not run | | 1 in every sample | | met |
-| Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 24.9 Ohm | 21.5 Ohm (slow_hot) | 23.4 Ohm | 20.6 Ohm (fast_cold) | met |
-| Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.20 | 0.17 (slow_cold) | 0.33 | 0.32 (slow_hot) | met |
-| Core input match (core.toml) | at most -8 dB | input_stage | -7.02 dB | -5.18 dB (slow_cold) | -10.00 dB | -9.70 dB (fast_cold) | met |
+| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -7.78 dB | -7.57 dB (slow_hot) | -11.20 dB | -10.99 dB (fast_cold) | met, schematic blocks |
+| mu, least over 0.5 to 20 GHz | above 1 | sparam | 2.03 | 1.63 (slow_cold) | 2.12 | 1.99 (slow_hot) | met, schematic blocks |
+| Input P1dB at 7 GHz | at least -22 dBm | compression | not run | not run | -18.25 dBm | -19.13 dBm (slow_cold) | met, schematic blocks |
+| Supply power | at most 30 mW | power | not run | typical only | 27.26 mW | typical only | met, schematic blocks |
+| Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 377 mV | 265 mV (slow_hot) | met, schematic blocks |
+| Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 15.73 dB | 14.26 dB (slow_hot) | met, schematic blocks |
+| Built-in test passes | pass latched | top | not run | not run | pass, count 32 | pass, count 32 at every corner | met, schematic blocks |
+| Bias current after start from zero | 0.9 to 1.1 | startup | not run | not run | 0.9986 | 0.9976 (slow_hot) | met, schematic blocks |
+| Output ripple, no input | at most 2 mV | startup | not run | not run | 0.012 mV | 0.028 mV (slow_cold) | met, schematic blocks |
+| NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.66 to 4.30 dB | | met, schematic blocks |
+| Decisions under mismatch, 10 samples | every one right | testmode | not run | | 1 in every sample | | met, schematic blocks |
+| Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 24.9 Ohm | 21.5 Ohm (slow_hot) | 23.4 Ohm | 20.6 Ohm (fast_cold) | met, schematic blocks |
+| Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.20 | 0.17 (slow_cold) | 0.33 | 0.32 (slow_hot) | met, schematic blocks |
+| Core input match (core.toml) | at most -8 dB | input_stage | -7.02 dB | -5.18 dB (slow_cold) | -10.00 dB | -9.70 dB (fast_cold) | met, schematic gain stage |
 | Core bias start (core.toml) | 0.9 to 1.1 | bias_start | not run | | 1.000 | 1.000 at every corner | met |
-| Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.062 dB | 0.071 dB (slow_hot) | met |
-| IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -10.33 dBm | -11.70 dBm (slow_cold) | met only at slow_hot, pending |
+| Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.062 dB | 0.071 dB (slow_hot) | met, schematic blocks |
+| IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -10.33 dBm | -11.70 dBm (slow_cold) | met only at slow_hot, schematic blocks, pending |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | sequencer | | | 0, 0 (no corners) | | met |
 | Flow violations, setup and hold slack | 0, at least 0 ns | flow | | | 0, 2.005 ns, 0.093 ns (no corners) | | met |
 
