@@ -32,7 +32,7 @@ xref refvdd 0 refen refcg refgain refbuf refsink refdet bias
 * Start the IP's bias core from its zero-current state and guide the reference copy to its
 * running state. Without uic the initial conditions hold only for the transient's own
 * operating point, and the core is free from t = 0.
-.nodeset v(xref.ncore)=0.55 v(xref.pcore)={vdd-0.65}
+.nodeset v(xref.ncore)=0.55 v(xref.pcore)={vdd-0.55}
 .ic v(xdut.xbias.ncore)=0 v(xdut.xbias.pcore)={vdd}
 
 .option method=gear reltol=1e-4

@@ -3,14 +3,14 @@
 .subckt detector outp2 outn2 vth vbdet det detref thr vdd vss
 
 * couple the RF to the pair gates
-xccp outp2 gatep cap_cmim w=14.1u l=14.1u $ 300 fF, about 0.78 of the RF reaches the gate
-xccn outn2 gaten cap_cmim w=14.1u l=14.1u $ 300 fF
-xrbp gatep vbdet vss rppd w=1u l=9.1u $ 2.4 kOhm, 0.92 ns high-pass with the gate
+xccp outp2 gatep cap_cmim w=10.2u l=10.2u $ 160 fF, about 0.65 of the RF reaches the gate
+xccn outn2 gaten cap_cmim w=10.2u l=10.2u $ 160 fF
+xrbp gatep vbdet vss rppd w=1u l=9.1u $ 2.4 kOhm, 0.6 ns high-pass with the gate
 xrbn gaten vbdet vss rppd w=1u l=9.1u $ 2.4 kOhm
 
 * bias the replica gates the same way
-xccrp gaterp vss cap_cmim w=14.1u l=14.1u $ matches xccp
-xccrn gatern vss cap_cmim w=14.1u l=14.1u $ matches xccn
+xccrp gaterp vss cap_cmim w=10.2u l=10.2u $ matches xccp
+xccrn gatern vss cap_cmim w=10.2u l=10.2u $ matches xccn
 xrbrp gaterp vbdet vss rppd w=1u l=9.1u $ matches xrbp
 xrbrn gatern vbdet vss rppd w=1u l=9.1u $ matches xrbn
 

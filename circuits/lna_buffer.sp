@@ -8,9 +8,10 @@ XM9 vdd g9 outp vss sg13_lv_nmos w=128u l=0.13u ng=64
 XM10 vdd g10 outn vss sg13_lv_nmos w=128u l=0.13u ng=64
 
 * tail current sources
-* 42 fingers of 2.6 um at the vbsink replica's density carry about 2.6 mA
-XM11 outp vbtail vss vss sg13_lv_nmos w=109.2u l=0.13u ng=42
-XM12 outn vbtail vss vss sg13_lv_nmos w=109.2u l=0.13u ng=42
+* 42 fingers of 7.8 um carry about 2.75 mA. L = 0.26u halves the current lost to DIBL when the
+* outputs sit low at 1.08 V, and the vbsink servo holds its replica at the output's VDS.
+XM11 outp vbtail vss vss sg13_lv_nmos w=327.6u l=0.26u ng=42
+XM12 outn vbtail vss vss sg13_lv_nmos w=327.6u l=0.26u ng=42
 
 * gate coupling and bias
 * 1.5 pF is large against the 0.12 pF of the bootstrapped gate of M9

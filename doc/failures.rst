@@ -226,7 +226,72 @@ Buffer tail against its diode replica
 The buffer tail current reads 15.4% low at slow_hot and 16.2% high at
 fast_cold, because M11 sits at VDS = outp, which follows vdd, while its
 replica sits at VGS. M11/M12 and the replica at L = 0.26 um gave 13.7% and
-14.6% in a trial. This is not changed, and P1dB holds at slow_cold with it.
+14.6% in a trial. The tail now has a servo whose replica sits at the output's
+VDS (see "Later stages' gm at hot").
+
+Later stages' gm at hot
+-----------------------
+
+S21 read 12.34 dB and NF 4.69 dB at slow_hot on the extracted core. The
+schematic operating points (make gm-table) showed gm at slow_hot against
+typical of -7% in M1 and M3, -14% in M5 and M7 and -15% in M9. vbgain was
+half I0 and half the VGS/R current Iv, vbsink mostly Iv, and both replicas sat
+at VDS = VGS while the gain-stage drains sit at vdd and the tails at the
+output's 0.3 to 0.5 V, so every supply and temperature step moved their
+currents through DIBL as well. Holding the gain stage and follower at their
+typical gm with ideal bias voltages gave 13.52 dB and 4.54 dB.
+
+The bias now gives each stage a servo like the vbcg one: the replica's drain
+sits where the stage's drain sits, and a long NMOS mirror off the PMOS mirror
+sets its target current. The gain stage's target mixes 1.5 I0 with Iv/2, and
+its replica runs at the gain-stage density. The tail's replica sits under a
+replica follower, so its drain is at the output level, and its target is Iv,
+which rises in the cold where the follower needs current for P1dB. The tail
+devices moved to L = 0.26 um. Gain-stage current rose from 0.93 to 1.10 mA
+(M5) at typical, so gm5 at slow_hot is now above the old typical value.
+
+Three trials came first. Constant gm from I0 alone at the gain stage and
+follower gave 12.0 dB of S21 at slow_hot and 11.8 dB at slow_cold, because
+the gain stage sits at 19 uA/um against the reference's 8 uA/um and its gm
+fell 20% with I0 at slow_cold. Gain-stage devices at the input devices'
+density (88 and 104 um) held gm within 9% at every corner, but their Miller
+and gate capacitance took 2.5 dB of S21 at 7 GHz and the tuner found no better
+than 11.3 dB at slow_hot. A tail at L = 0.39 um raised its current at slow_hot
+but left P1dB at slow_cold at -21.76 dBm.
+
+Bias reference mismatch
+-----------------------
+
+nf_mismatch spread with sigma 0.21 dB at typical. Single-group runs of the
+noise bench with mismatch switched off elsewhere (mm_ok=0 on the extracted
+bias) named three sources: the constant-gm pair (a 4u unit against about
+74 mV of degeneration), the copy of the 4u core device that set the vbcg
+target current, and the servo tails, also 2u copies at L = 0.13 um. The core
+is now K = 16 with an 8u unit (about 110 mV across 3.4 kOhm), the PMOS mirror
+units are twice as wide so that the cascodes keep their VDS at slow_hot, and
+the target currents and servo tails come from one long NMOS diode in strong
+inversion. With the new servos in place the largest single groups were the
+core pair and the vbcg servo's output mirror (4u at L = 0.5 um, in weak
+inversion), each about 0.05 dB alone; that mirror is now 4u at L = 2 um.
+
+Servo offset from the output mirror
+-----------------------------------
+
+After the output mirrors of the three servos moved from L = 0.5 um to L = 2 um,
+gm1 at typical rose from 20.4 to 22.5 mS and the IP drew 27.4 mA. The weak
+inversion mirrors had run about 8% away from their ratio, which the drain
+resistors of the replicas had been trimmed against. The replica drain
+resistors were trimmed again (XRd1 4.1 um, XRgd 5.7 um, XRtd 8.15 um), and gm1
+at slow_hot now reads -4% against typical instead of -8%.
+
+Replica follower latch
+----------------------
+
+With the tail servo added, slow_cold settled with vbsink at 1.07 V and both
+outputs at 2 mV. XMbuf, which sets vbbuf, mirrored vbsink, so a rising vbsink
+pulled vbbuf down and cut the replica follower's current, which the servo
+answered by raising vbsink again. XMbuf now mirrors the long diode that
+carries Iv.
 
 Drawn core wiring
 -----------------
