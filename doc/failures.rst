@@ -293,6 +293,18 @@ pulled vbbuf down and cut the replica follower's current, which the servo
 answered by raising vbsink again. XMbuf now mirrors the long diode that
 carries Iv.
 
+Screen passing a 10 dB weak part after the retune
+-------------------------------------------------
+
+With the retuned signal path, model/typical.params regenerated from the block
+runs (make model-params) gave the sequencer bench one failure: the model with
+its gain 10 dB low passed the built-in test with count 32. The 7 GHz gain at
+typical had risen from 16.2 to 17.8 dB, so a 10 dB weak part put about 1.5
+times the old detector shift on det. The detector's coupling capacitors are
+now 160 fF instead of 300 fF, which takes about 1.6 dB off the RF at the
+detector gates, and the bench reads failures 0 again. The screen itself is
+unchanged otherwise.
+
 Drawn core wiring
 -----------------
 
