@@ -97,6 +97,11 @@ CROSSING_BENCHES ?= sparam noise input_stage compression testmode bias_start
 crossings: cosim extract
 	python3 tools/crossings.py --corners $(CROSSINGS) --benches $(CROSSING_BENCHES)
 
+# Print gm of the signal devices at the CI and crossing corners, outside CI
+.PHONY: gm-table
+gm-table: cosim
+	python3 tools/gm_table.py
+
 # Draw the datasheet plots in doc/plots from their own runs
 # The detector plot needs build/model/detector_curve.csv from make model-detector.
 PLOTS ?= sparam noise compression detector core

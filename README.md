@@ -122,6 +122,7 @@ is on the list in signoff/pending.
 | Print the per-device noise split at typical and slow_hot | `make noise-table` |
 | Check the core against LU.b and the wide-line spacing rules | `make rules` |
 | Run each block's shortest bench at the crossing corners | `make crossings` |
+| Print gm, drain current and gm/Id of M1, M3, M5, M7 and M9 at the CI and crossing corners, from the schematic | `make gm-table` |
 | Regenerate model/typical.params from the typical block runs | `make model-params` |
 | Sweep the model's P1dB and IIP3 across the band at each corner | `make model-linearity` |
 | Sweep the model's detector shift from -45 to -5 dBm at each corner | `make model-detector` |
