@@ -16,9 +16,13 @@ XMpref ncore pcore vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ mirror unit is 8u at I
 XMpdiode pcore pcore vdd vdd sg13_lv_pmos w=32u l=2u ng=8 $ same as XMpref
 
 * start-up
-XMsense running pcore vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ short, so it holds running at vdd once the core conducts
-XMbleed running pcore vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ strongest while pcore sits at vdd, 1.1 uA or less once running
-XMkick ncore running vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ lifts ncore while running is low, leaks 3 nA or less once running
+* The start-up compares the NMOS core's current with one PMOS mirror unit. Sensing pcore alone
+* let current that reached pcore from outside the core hide the zero-current state, which the
+* noise and compression decks met at slow_cold_bcs as an operating point with no solution.
+XMsense idle ncore vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ half of XMref, I0/2 once running
+XMload idle pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2 $ one mirror unit, I0/4
+XMbleed idle vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 $ lifts idle while both are off
+XMkick pcore idle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ draws on pcore while idle is high, leaks a few nA once running
 
 * enable inverter
 XMinvn disable en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
