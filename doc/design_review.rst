@@ -365,8 +365,7 @@ the schematic, ideal bias voltages in place of the bias outputs, mismatch with
 the bias block's draws switched off, series resistors at the input pins and
 the kit's RF transistor model. The layout script and the extracted core, the
 model and the logic, and the documents were read against the CI run. E1, E2
-and E3 are taken by the bias and retune work, which changes circuits/bias.sp
-and the signal path.
+and E3 were then fixed in the bias and the retuned signal path.
 
 .. list-table::
    :header-rows: 1
@@ -389,10 +388,17 @@ and the signal path.
      - Each stage's bias loses its temperature part, judged at both slow
        corners (P2). In scratch runs on the extracted core, ideal bias
        voltages that do so read 13.84 dB and 4.38 dB at slow_hot, and a
-       constant gm that follows the rppd corner 12.96 dB and 4.60 dB.
-     - taken by the bias and retune work; s21 and nf rows at every corner
-       and make crossings, open as budlna:spec:s21, budlna:spec:nf and
-       crossings in signoff/pending
+       constant gm that follows the rppd corner 12.96 dB and 4.60 dB. The
+       bias now sets the gain stage and the follower's tail through replica
+       servos whose replicas sit at the stage's own drain voltage, the gain
+       stage on 1.5 I0 plus Iv/2 at its own density and the tail on Iv under
+       a replica follower. At slow_hot gm against typical now reads -5% in
+       M1 and M3, -6% in M5 and M7 and -7% in M9 (make gm-table, schematic
+       operating points), and the retuned chain reads S21 14.01 dB and NF
+       4.32 dB there (sparam and noise benches, extracted core, single-bench
+       runs).
+     - s21 and nf rows at every corner; make crossings (doc/crossings.rst);
+       make gm-table
    * - E2
      - Bias mismatch sets the NF spread. nf_mismatch spreads with a sigma of
        0.21 dB (3.66 to 4.30 dB at typical, 4.20 to 5.00 dB when run at
@@ -400,9 +406,24 @@ and the signal path.
        is 0.02 dB.
      - serious
      - A larger degeneration voltage in the reference, for a gm sigma of 2
-       to 3% (P4).
-     - taken by the bias work; nf_mismatch row, which the CI run judges at
-       typical
+       to 3% (P4). Runs of the noise bench with the mismatch of all but one
+       group of bias devices switched off (mm_ok=0 in the extracted bias)
+       named the sources. Before: the constant-gm pair (4u unit, about 74 mV
+       of degeneration), the 4u copy of the core device that set the vbcg
+       target current, and the servo tails (2u copies). After the change
+       (K = 16 with an 8u unit, about 110 mV of degeneration; target
+       currents and servo tails off one long NMOS diode in strong
+       inversion; servo output mirrors at L = 2 um) the largest groups are
+       the constant-gm pair (0.04 dB alone), the vbcg replica (0.04 dB) and
+       the gain-stage servo (0.03 dB). The ten samples read 3.71 to
+       4.01 dB at typical (sigma 0.098 dB) and 4.15 to 4.48 dB at slow_hot
+       (sigma 0.104 dB), noise bench, single-bench runs. Each draw order
+       follows the netlist, so the same ten seeds give another spread after
+       any change of the bias block, and the sigma of ten samples is itself
+       uncertain by about a quarter. The 7 GHz gain that remains spreads
+       with a sigma of 0.37 dB at typical and 0.34 dB at slow_hot (sparam
+       bench, ten samples), which the test screen's budget must carry.
+     - nf_mismatch row, which the CI run judges at typical
    * - E3
      - The noise and compression decks find no operating point at
        slow_cold_bcs ("timestep too small" after gmin and source stepping).
@@ -410,9 +431,17 @@ and the signal path.
      - serious
      - Find the node with no defined state there, from an operating point
        with the bias held and then released, and mend the circuit rather
-       than the options.
-     - taken by the bias work; make crossings (doc/crossings.rst), open as
-       crossings in signoff/pending
+       than the options. The node was the start-up's sense node. The
+       start-up judged the core by pcore alone, so current that reached the
+       PMOS side from outside the NMOS core (the shunts of gmin stepping)
+       held the kick off while the core carried almost nothing. Stepping the
+       solution showed a second, zero-current branch that ends in a fold,
+       where the whole IP must jump to its running state in one Newton step.
+       The start-up now compares the NMOS core's current (half of XMref)
+       with one PMOS mirror unit and kicks pcore while the core lags.
+     - make crossings runs noise and compression at slow_cold_bcs
+       (doc/crossings.rst); bias_start and startup rows; no CI row of its
+       own yet (op_sweep in signoff/pending)
    * - E4
      - layout/core.py is a general placer and channel router, not a script
        for these two cells. Its routes put 120 to 200 fF of wiring on each RF
@@ -549,7 +578,9 @@ fixed in the plan.
        replica at the output's VDS, the gain stage on its own constant-gm
        leg, any input-stage boost only at hot), judge it at both slow
        corners, and set no trim from the test reading.
-     - taken by the bias and retune work with E1
+     - s21 and nf rows at both slow corners; make gm-table; p1db row
+       (P1dB at slow_cold keeps 1.7 dB of margin, not the 2 dB aimed for,
+       listed as p1db_margin in signoff/pending)
    * - P3
      - A series-resistance budget of 0.3 Ohm on inp/inn costs about 0.17 dB
        of NF by the slope of the scratch runs, against the 0.05 dB allowed.
@@ -564,7 +595,7 @@ fixed in the plan.
      - Raise the degeneration voltage (K of 8 to 16, cascoded), aim for 2 to
        3% (an NF sigma of about 0.1 dB), and count the gain spread in the
        screen's budget.
-     - taken by the bias work with E2
+     - nf_mismatch row (with E2)
    * - P5
      - M1 and M2 share no net, so their pieces cannot share one continuous
        active, where abutting would short inp to inn or cgp to cgn.

@@ -305,6 +305,26 @@ now 160 fF instead of 300 fF, which takes about 1.6 dB off the RF at the
 detector gates, and the bench reads failures 0 again. The screen itself is
 unchanged otherwise.
 
+No operating point at slow_cold_bcs
+-----------------------------------
+
+The noise and compression decks found no operating point at ss, 1.08 V, -40 C
+with bcs passives ("timestep too small" after gmin and source stepping). Plain
+op runs of scratch copies of the decks stalled in gmin stepping at 2.5 to
+3.3 uS in every failing case, and stepping rshunt with nodesets showed two
+branches: below 367.5 kOhm the bias core carried 0.15 uA in XMref while the
+PMOS mirror carried 16.5 uA, with the start-up's sense node at 0.64 V and the
+kick off. The start-up sensed pcore alone, so current that reached pcore
+from the shunts hid the zero-current state, and that branch ended in a fold
+from which the whole IP had to jump in one Newton step. Near the corner 3 to
+4 of 35 supply and temperature points failed in each of the noise,
+compression and sparam decks. The start-up now compares half of XMref's
+current with one PMOS mirror unit and kicks pcore while the core lags. With
+that start-up in scratch copies of the previous extracted bias, the same 35
+points all converged. On the present bias the noise and compression decks
+run at slow_cold_bcs (make crossings). The comparator latch's three DC
+states, which made the jump harder, are left as they are.
+
 Drawn core wiring
 -----------------
 
@@ -318,12 +338,13 @@ halves of the track order now swap from one channel to the next. XRcgloss
 clamps without notice, so the layout script refuses such a resistor and the
 netlist now uses 0.5 um.
 
-Noise figure out of reach
--------------------------
+Noise figure and S21 at slow_hot
+--------------------------------
 
-NF on the extracted core misses 4.5 dB at slow_hot in every cut tried. Three
-attempts are recorded, each tuned on the extracted core with the per-device
-table in the loop (sparam and noise benches at typical and slow_hot):
+NF and S21 on the extracted core missed their rows at slow_hot in the first
+three attempts, each tuned on the extracted core with the per-device table in
+the loop (sparam and noise benches at typical and slow_hot). The fourth, which
+changed the bias rather than the signal path, meets both:
 
 .. list-table::
    :header-rows: 1
@@ -351,14 +372,24 @@ table in the loop (sparam and noise benches at typical and slow_hot):
      - 4.08 dB
      - 4.69 dB
      - 12.34 dB (slow_hot)
+   * - 4
+     - Every stage biased through a replica servo at its own drain voltage
+       ("Later stages' gm at hot"), L1, L3, L5 and Lin retuned by a
+       Nelder-Mead search on S21, NF and S11 at slow_hot and slow_cold, and
+       the detector coupling narrowed (the present design)
+     - 3.87 dB
+     - 4.32 dB
+     - 14.01 dB (slow_hot)
 
-The CS pair alone adds 0.38 to 0.70 to F - 1 (make noise-table), near its bound
-of gamma / (gm3 Rs), because the extracted fingers carry 2.4 fF of overlap
-each and gm3 at 4.5 mA is only about 55 mS. With full cancelling (M1/M2
+In the third attempt the CS pair alone added 0.38 to 0.70 to F - 1 (make
+noise-table), near its bound of gamma / (gm3 Rs), because the extracted
+fingers carry 2.4 fF of overlap each and gm3 at 4.5 mA is only about 55 mS.
+The fourth attempt leaves the input stage as it was. What moved was gm at hot
+in the later stages, which took the gain-stage term at 8 GHz and slow_hot from
+0.63 to 0.49 and raised S21 there by 1.7 dB (doc/noise_split.txt). With full cancelling (M1/M2
 adding 0.05 to F - 1), the same search read 4.69 dB at typical and 5.28 dB at
 slow_hot, so the landed cut cancels M1's noise only partly (k = 0.33 at the
-outputs) and M1/M2 still add 0.14 to 0.20 to F - 1. Current does not close the
-gap within 30 mW.
+outputs) and M1/M2 still add 0.13 to 0.18 to F - 1.
 
 Oscillation at fast_cold
 ------------------------

@@ -99,11 +99,15 @@ planted faults (SIGNOFF PASS in the CI run).
 
 The cancelling ratio is a choice, not a miss of its row. Full cancelling of
 M1's noise (k = 1 at the gain-stage outputs) read 0.6 dB worse NF at slow_hot
-on the extracted core, because the CS pair's own noise grows faster than
-M1's falls, so the landed cut holds k at 0.33, and M1/M2 still add 0.14 to
-0.20 to F - 1 (doc/noise_split.txt). doc/design_review.rst and
-doc/failures.rst give the runs behind this, the three recorded attempts at
-the NF row and every design failure met. The crossing corners are in
+on the extracted core of the second cut, because the CS pair's own noise
+grows faster than M1's falls, so the design holds k at 0.33, and M1/M2 still
+add 0.13 to 0.18 to F - 1 (doc/noise_split.txt). S21 and NF at slow_hot were
+met in the fourth recorded attempt, which changed the bias of the gain stage
+and the follower rather than the signal path. S21 peaks near 6.4 GHz and
+falls by about 4.5 dB to 8 GHz at every corner (doc/plots/s21.png), so the
+band edge at 8 GHz sets its least value. doc/design_review.rst and
+doc/failures.rst give the runs behind this, the attempts at the NF and S21
+rows and every design failure met. The crossing corners are in
 doc/crossings.rst. Everything that is not met or not built is listed, with
 its reason, in signoff/pending, which `make test` prints.
 
@@ -135,6 +139,32 @@ is on the list in signoff/pending.
 runs the project's own tests (tests/run) and the rule script on the drawn
 core, then runs `signoff run` on each configuration in signoff/, and prints
 signoff/pending. `.ci/run` installs what it needs and calls `make test`.
+
+### Operating points over the corners
+
+The bias holds each stage's gm against its own corner spread. The table below
+is the output of `make gm-table` on this tree (schematic operating points of
+the whole IP, `signoff sim signoff/crossings/crossings.toml gm --schematic`
+one corner at a time). Each entry is gm in mS with its ratio to typical.
+
+| Corner | M1 | M3 | M5 | M7 | M9 |
+|---|---|---|---|---|---|
+| typical | 20.89 (1.000) | 55.85 (1.000) | 10.76 (1.000) | 12.91 (1.000) | 26.61 (1.000) |
+| slow_cold | 18.78 (0.899) | 50.08 (0.897) | 10.40 (0.966) | 12.48 (0.966) | 30.23 (1.136) |
+| slow_hot | 19.87 (0.951) | 53.04 (0.950) | 10.08 (0.937) | 12.09 (0.937) | 24.78 (0.931) |
+| fast_cold | 21.70 (1.038) | 58.09 (1.040) | 11.38 (1.058) | 13.65 (1.058) | 28.99 (1.089) |
+| slow_cold_bcs | 22.07 (1.056) | 59.13 (1.059) | 12.20 (1.134) | 14.64 (1.134) | 35.18 (1.322) |
+| fast_hot_bcs | 23.58 (1.129) | 63.33 (1.134) | 11.58 (1.076) | 13.89 (1.076) | 25.60 (0.962) |
+| typical_wcs | 19.47 (0.932) | 51.92 (0.930) | 9.94 (0.924) | 11.92 (0.924) | 24.51 (0.921) |
+| typical_bcs | 22.64 (1.084) | 60.71 (1.087) | 11.75 (1.092) | 14.10 (1.092) | 29.15 (1.095) |
+
+The input pair follows the constant-gm current of the reference, so gm1 and
+gm3 move with the rppd corner (about -7% with wcs, +8% with bcs) and by a few
+percent with temperature. The gain stage and the follower's tail are set by
+servos whose replicas sit at the stage's own drain voltage, the gain stage on
+1.5 I0 plus Iv/2 and the tail on the VGS/R current Iv, which rises in the
+cold. The follower therefore carries its most current at the cold corners,
+where its P1dB needs it.
 
 ### Crossing corners
 
