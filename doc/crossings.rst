@@ -2,11 +2,10 @@ Crossing corners
 ================
 
 Each block's shortest bench was run once at the four crossings of the
-specification's ranges with `make crossings` on the landed circuits, with the
-drawn core extracted, before the option rshunt = 1e12 was added to
-signoff/budlna.toml. The noise deck at slow_cold_bcs was run again with that
-option and still found no operating point. The table gives what each run printed against the rows
-that hold at the CI corners.
+specification's ranges with `make crossings` on the circuits of this tree,
+with the drawn core extracted. All 24 runs found their operating point and
+every row that holds at the CI corners held here too. The table gives what
+each run printed (build/crossings/crossings.txt of that run).
 
 .. list-table::
    :header-rows: 1
@@ -17,38 +16,40 @@ that hold at the CI corners.
      - typical_wcs (tt, 1.2 V, 27 C, wcs)
      - typical_bcs (tt, 1.2 V, 27 C, bcs)
    * - sparam: S21 least, S11 worst, mu least
-     - 14.34 dB, -10.95 dB, 2.15
-     - 12.90 dB (missed), -10.42 dB, 2.12
-     - 13.22 dB, -11.21 dB, 2.07
-     - 14.13 dB, -10.88 dB, 2.18
+     - 15.67 dB, -10.48 dB, 1.55
+     - 14.09 dB, -9.89 dB, 1.50
+     - 14.06 dB, -10.49 dB, 1.47
+     - 15.09 dB, -10.38 dB, 1.53
    * - noise: NF worst
-     - no operating point (failed)
-     - 4.47 dB
-     - 4.13 dB
-     - 4.02 dB
+     - 3.15 dB
+     - 4.19 dB
+     - 3.92 dB
+     - 3.82 dB
    * - input_stage: S11 worst, Zin at 7 GHz, k at 7 GHz
-     - -9.74 dB, 20.2 Ohm, 0.35
-     - -9.18 dB, 20.7 Ohm, 0.34
-     - -10.08 dB, 25.9 Ohm, 0.32
-     - -9.63 dB, 21.1 Ohm, 0.34
+     - -9.21 dB, 18.9 Ohm, 0.35
+     - -8.52 dB, 18.7 Ohm, 0.34
+     - -9.30 dB, 24.2 Ohm, 0.33
+     - -9.02 dB, 19.6 Ohm, 0.34
    * - compression: P1dB
-     - no operating point (failed)
-     - -17.63 dBm
-     - -18.66 dBm
-     - -17.80 dBm
+     - -19.07 dBm
+     - -19.38 dBm
+     - -20.50 dBm
+     - -19.35 dBm
    * - testmode: shift, decisions, settling
-     - 388 mV, right, 59 ns
-     - 227 mV, right, 71 ns
-     - 399 mV, right, 100 ns
-     - 351 mV, right, 69 ns
+     - 411 mV, right, 70 ns
+     - 237 mV, right, 78 ns
+     - 417 mV, right, 110 ns
+     - 357 mV, right, 81 ns
    * - bias_start: current ratio
      - 1.000
      - 1.000
      - 1.000
      - 1.000
 
-Two cases are not mended and are listed in signoff/pending. At slow_cold_bcs
-ngspice finds no operating point for the noise and compression decks (gmin
-and source stepping and the transient fallback all fail), although sparam,
-input_stage, testmode and bias_start run there. At fast_hot_bcs S21 misses
-13 dB at the band edge, as it does at slow_hot.
+The noise and compression decks at slow_cold_bcs had no operating point in
+the second cut. The bias start-up sensed pcore alone and hid a zero-current
+state of the core (doc/failures.rst, "No operating point at slow_cold_bcs");
+the start-up now compares the core's NMOS current with a PMOS mirror unit.
+S21 at fast_hot_bcs, 12.90 dB in the second cut, now reads 14.09 dB with the
+bias that holds the later stages' gm at hot. The S11 stretch goal (-10 dB)
+is missed at fast_hot_bcs (-9.89 dB); stretch goals gate nothing.
