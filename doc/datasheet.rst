@@ -9,7 +9,8 @@ cross-coupled common-gate pair (M1/M2) matches the 50 Ohm differential source,
 and a common-source pair (M3/M4) senses the same input nodes. A combining gain
 stage adds the two paths, so part of the channel noise of M1/M2 cancels while
 the signal adds, and a source-follower buffer drives 100 Ohm differential. A
-constant-gm bias with a start-up circuit feeds every stage.
+constant-gm bias with a start-up circuit feeds every stage, each through a
+replica that sits at the stage's own drain voltage.
 
 The IP has a production test mode that needs only one CW source and a digital
 readout. A square-law detector senses the gain-stage outputs, a StrongARM
@@ -136,41 +137,41 @@ the DC. Each inductor comes in a pair, one for each half of the circuit.
      - Where
    * - Lin
      - inp to vss, inn to vss
-     - 0.375 nH
-     - 0.165 Ohm
+     - 0.395 nH
+     - 1.737 Ohm
      - core pins inp, inn
    * - L1
      - vdd to cgp, vdd to cgn
-     - 2.29 nH
-     - 1.007 Ohm
+     - 2.25 nH
+     - 9.896 Ohm
      - core pins cgp, cgn
    * - L3
      - vdd to csp, vdd to csn
-     - 0.843 nH
-     - 0.371 Ohm
+     - 0.812 nH
+     - 3.571 Ohm
      - core pins csp, csn
    * - L5
      - vdd to outp2, vdd to outn2
-     - 1.446 nH
-     - 0.636 Ohm
+     - 1.55 nH
+     - 6.817 Ohm
      - gain-stage outputs (gain stage not drawn)
    * - Lf, CG side
      - in the series feedback (capacitor, Lf, resistor) from outn2 to the M5
        gate and from outp2 to the M6 gate
      - 3.0 nH
-     - 1.319 Ohm
+     - 13.19 Ohm
      - gain stage (not drawn)
    * - Lf, CS side
      - in the series feedback (capacitor, Lf, resistor) from outn2 to the M7
        gate and from outp2 to the M8 gate
      - 1.8 nH
-     - 0.792 Ohm
+     - 7.917 Ohm
      - gain stage (not drawn)
 
 Every port of the drawn core is labelled on Metal4 at the cell edge. The
 positions below are those of the labels in build/layout/CELL.gds, in um from
 the cell origin, with x = 0 on the centre line. lna_input measures 200.5 by
-197.3 um (39566 um2) and bias 224.3 by 273.7 um (61389 um2).
+197.3 um (39566 um2) and bias 254.0 by 462.7 um (117536 um2).
 
 .. list-table:: Pins of the drawn core
    :header-rows: 1
@@ -186,8 +187,8 @@ the cell origin, with x = 0 on the centre line. lna_input measures 200.5 by
      - Lin at inp/inn, L3 at csp/csn, L1 at cgp/cgn, gain-stage inputs at
        cgp/cgn and csp/csn
    * - bias
-     - vbgain 115.3, vss 123.1, vbsink 146.2, vdd 192.1
-     - vbdet 106.2, vbcg 109.2, en 160.6, vbbuf 163.6
+     - vbgain 194.4, vss 217.1, vbdet 224.0, vdd 287.6
+     - vbcg 197.0, vbsink 226.5, en 230.2, vbbuf 254.6
      - en from the sequencer's lna_en, vbcg to lna_input, the other bias
        lines to the gain stage, buffer and detector
 
@@ -703,47 +704,25 @@ routed block has 194 cells.
 Rows not met
 ------------
 
-Two rows of the specification are missed at slow_hot after extraction. Their
-best figures are those of the landed design, after three recorded attempts
-each (doc/failures.rst). No release can be cut while they stand in
-signoff/pending.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 14 18 46
-
-   * - Row
-     - Limit
-     - Best figure (corner)
-     - Other corners
-   * - S21, least over 6.0 to 8.0 GHz
-     - at least 13 dB
-     - 12.34 dB (slow_hot)
-     - 13.40 dB at slow_cold, 13.68 dB at typical, 14.89 dB at fast_cold.
-       The input-stage tanks peak below the band, so the gain falls towards
-       both edges, most towards 8 GHz.
-   * - NF, greatest over 6.0 to 8.0 GHz
-     - at most 4.5 dB
-     - 4.69 dB (slow_hot)
-     - 4.08 dB at typical, 3.49 dB at slow_cold, 3.37 dB at fast_cold. The
-       common-source pair alone adds 0.38 to 0.70 to F - 1.
-
-Both misses lie at the band edges. At slow_hot S21 is below 13 dB from 6.0
-to about 6.01 GHz and from about 7.73 to 8.0 GHz, and NF is above 4.5 dB from
-6.0 to about 6.12 GHz and from about 7.83 to 8.0 GHz. These crossings are
-interpolated between the 125 MHz points of the plots run.
+Every row of the specification is met at the four CI corners with the core
+extracted (CI run), and at the four crossings below. The stretch goals are
+printed and gate no release. The S11 stretch goal (-10 dB) is met at every CI
+corner and missed at fast_hot_bcs (-9.89 dB). The IIP3 stretch goal (at least
+-10 dBm on the model) is missed at every corner, by 1.3 to 1.9 dB, because the
+retuned chain has about 1.5 dB more gain at 7 GHz than the second cut (see
+Electrical characteristics).
 
 The specification's supply, temperature and passive ranges also allow
 corners beyond the four above. These were run once outside CI
-(doc/crossings.rst). At ss, 1.08 V, -40 C with bcs passives, the noise and
-compression benches find no operating point, so NF and P1dB are not known
-there. At ff, 1.08 V, 85 C with bcs passives, S21 reads 12.90 dB at the band
-edge. Neither case is mended yet.
-
-The stretch goal for IIP3 (at least -10 dBm on the model) is met only at
-slow_hot, and the model reads -11.70 dBm at slow_cold (see Electrical
-characteristics). Stretch goals gate no release.
+(doc/crossings.rst), and every row held there: S21 reads 14.06 dB or more,
+NF 4.19 dB or less and P1dB -20.50 dBm or more.
 
 The input stage cancels the noise of M1/M2 only in part, by choice. The
 cancelling ratio reads about 0.33 at the gain-stage outputs, because full
-cancelling read 0.6 dB worse NF at slow_hot on the extracted core.
+cancelling read 0.6 dB worse NF at slow_hot on the extracted core of the
+second cut.
+
+S21 is not flat across the band. It peaks near 6.4 GHz and falls by about
+4.5 dB to 8 GHz at every corner, so the least S21 is at 8 GHz, and the model's
+least P1dB in band (-22.43 dBm at slow_cold, 6.5 GHz) lies at the peak,
+below the -22 dBm that the specification asks at 7 GHz.
