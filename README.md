@@ -56,8 +56,12 @@ blocks" marks these rows, and signoff/pending lists the undrawn blocks
 schematic as its load.
 
 The "extracted" figures come from the CI run of this tree on a clean clone
-(`bash .ci/run`, 24.4 minutes on 8 cores, SIGNOFF OPEN for signoff/budlna.toml
-and SIGNOFF PASS for signoff/core.toml).
+(`bash .ci/run`, 28.5 minutes on 8 cores, SIGNOFF PASS for
+signoff/budlna.toml and for signoff/core.toml). The S21, NF, S11 and mu
+figures at each corner equal those of `make plots`, and the Zin and k
+figures at each corner come from `signoff sim signoff/budlna.toml
+input_stage --corner CORNER` on the same tree. Power stands 0.44 mW under its
+limit, so a current added anywhere must be taken from elsewhere.
 The "schematic" figures come from
 `signoff sim signoff/budlna.toml BENCH --corner CORNER --schematic` on the same
 circuits. The signal path is tuned on the extracted core, and the schematic
@@ -68,32 +72,33 @@ fast_cold.
 
 | Row | Limit | Bench | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst (corner) | Status |
 |---|---|---|---|---|---|---|---|
-| S21, least over 6 to 8 GHz | at least 13 dB | sparam | 9.83 dB | 7.64 dB (slow_hot) | 13.68 dB | 12.34 dB (slow_hot) | missed, pending |
-| NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.96 dB | 5.89 dB (slow_hot) | 4.08 dB | 4.69 dB (slow_hot) | missed, pending |
-| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -7.78 dB | -7.57 dB (slow_hot) | -11.20 dB | -10.99 dB (fast_cold) | met, schematic blocks |
-| mu, least over 0.5 to 20 GHz | above 1 | sparam | 2.03 | 1.63 (slow_cold) | 2.12 | 1.99 (slow_hot) | met, schematic blocks |
-| Input P1dB at 7 GHz | at least -22 dBm | compression | not run | not run | -18.25 dBm | -19.13 dBm (slow_cold) | met, schematic blocks |
-| Supply power | at most 30 mW | power | not run | typical only | 27.26 mW | typical only | met, schematic blocks |
-| Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 377 mV | 265 mV (slow_hot) | met, schematic blocks |
-| Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 15.73 dB | 14.26 dB (slow_hot) | met, schematic blocks |
+| S21, least over 6 to 8 GHz | at least 13 dB | sparam | 11.78 dB | 10.85 dB (slow_hot) | 14.58 dB | 14.01 dB (slow_hot) | met, schematic blocks |
+| NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.66 dB | 5.29 dB (slow_hot) | 3.87 dB | 4.32 dB (slow_hot) | met, schematic blocks |
+| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -8.49 dB | -8.28 dB (slow_hot) | -10.57 dB | -10.42 dB (slow_cold) | met, schematic blocks |
+| mu, least over 0.5 to 20 GHz | above 1 | sparam | 1.51 | 1.46 (slow_hot) | 1.50 | 1.46 (slow_hot) | met, schematic blocks |
+| Input P1dB at 7 GHz | at least -22 dBm | compression | not run | not run | -19.98 dBm | -20.05 dBm (fast_cold) | met, schematic blocks |
+| Supply power | at most 30 mW | power | not run | typical only | 29.56 mW | typical only | met, schematic blocks |
+| Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 392 mV | 309 mV (slow_hot) | met, schematic blocks |
+| Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 17.68 dB | 17.41 dB (slow_hot) | met, schematic blocks |
 | Built-in test passes | pass latched | top | not run | not run | pass, count 32 | pass, count 32 at every corner | met, schematic blocks |
-| Bias current after start from zero | 0.9 to 1.1 | startup | not run | not run | 0.9986 | 0.9976 (slow_hot) | met, schematic blocks |
-| Output ripple, no input | at most 2 mV | startup | not run | not run | 0.012 mV | 0.028 mV (slow_cold) | met, schematic blocks |
-| NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.66 to 4.30 dB | | met, schematic blocks |
+| Bias current after start from zero | 0.9 to 1.1 | startup | not run | not run | 0.9997 | 0.9997 (typical) | met, schematic blocks |
+| Output ripple, no input | at most 2 mV | startup | not run | not run | 0.0014 mV | 0.095 mV (slow_cold) | met, schematic blocks |
+| NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.71 to 4.01 dB | | met, schematic blocks |
 | Decisions under mismatch, 10 samples | every one right | testmode | not run | | 1 in every sample | | met, schematic blocks |
-| Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 24.9 Ohm | 21.5 Ohm (slow_hot) | 23.4 Ohm | 20.6 Ohm (fast_cold) | met, schematic blocks |
-| Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.20 | 0.17 (slow_cold) | 0.33 | 0.32 (slow_hot) | met, schematic blocks |
-| Core input match (core.toml) | at most -8 dB | input_stage | -7.02 dB | -5.18 dB (slow_cold) | -10.00 dB | -9.70 dB (fast_cold) | met, schematic gain stage |
+| Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 27.4 Ohm | 23.6 Ohm (slow_hot) | 21.7 Ohm | 19.8 Ohm (fast_cold) | met, schematic blocks |
+| Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.18 | 0.14 (slow_cold) | 0.33 | 0.33 (fast_cold) | met, schematic blocks |
+| Core input match (core.toml) | at most -8 dB | input_stage | -5.98 dB | -4.27 dB (slow_cold) | -9.29 dB | -9.18 dB (fast_cold) | met, schematic gain stage |
 | Core bias start (core.toml) | 0.9 to 1.1 | bias_start | not run | | 1.000 | 1.000 at every corner | met |
-| Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.062 dB | 0.071 dB (slow_hot) | met, schematic blocks |
-| IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -10.33 dBm | -11.70 dBm (slow_cold) | met only at slow_hot, schematic blocks, pending |
+| Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.015 dB | 0.015 dB (fast_cold) | met, schematic blocks |
+| IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -11.47 dBm | -11.87 dBm (slow_cold) | missed at every corner, schematic blocks, pending |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | sequencer | | | 0, 0 (no corners) | | met |
 | Flow violations, setup and hold slack | 0, at least 0 ns | flow | | | 0, 2.005 ns, 0.093 ns (no corners) | | met |
 
 The S11 stretch goal (-10 dB) is met on the
-extracted core at every corner (worst -10.99 dB at fast_cold). The test-mode
-threshold is set with vdd - vth = 0.15 V, and enable settling reads 85 ns at
-typical and 93 ns at slow_hot against SETTLE = 16 clocks (160 ns). The drawn
+extracted core at every corner (worst -10.42 dB at slow_cold). The test-mode
+threshold is set with vdd - vth = 0.15 V, and enable settling reads 96 ns at
+typical and 100 ns at slow_cold and slow_hot against SETTLE = 16 clocks
+(160 ns). The drawn
 core's configuration passes DRC, LVS, extraction, its two rows and its two
 planted faults (SIGNOFF PASS in the CI run).
 
@@ -215,23 +220,23 @@ stage.
 |---|---|---|---|
 | sparam | s21_min_db, s11_max_db, mu_min | .sp from 0.5 to 20 GHz, both baluns de-embedded by their ABCD matrices | 2 s |
 | noise | nf_max_db | .noise, source and input balun rescaled to 290 K, input balun loss and receiver noise taken out; writes the per-device split | 2 s |
-| compression | p1db_in_dbm | transient at 7 GHz, 21 steps of 1 dB from -34 dBm, power referred to the device input | 277 s |
-| power | power_mw | transient, enabled, clock running | 61 s |
-| testmode | shift_mv, decision_ok, settle_ns | transient, -25 dBm tone, en toggled | 488 s a run |
-| startup | current_ratio, ripple_mv | bias core held at zero current and released with the supply up, against a second bias block started in its operating state | 105 s |
-| top | gain_db, bist_pass, count | whole IP from a supply ramp, en low, start through the sequencer under d_cosim | 766 s |
+| compression | p1db_in_dbm | transient at 7 GHz, 21 steps of 1 dB from -34 dBm, power referred to the device input | 264 s |
+| power | power_mw | transient, enabled, clock running | 50 s |
+| testmode | shift_mv, decision_ok, settle_ns | transient, -25 dBm tone, en toggled | 448 s a run |
+| startup | current_ratio, ripple_mv | bias core held at zero current and released with the supply up, against a second bias block started in its operating state | 88 s |
+| top | gain_db, bist_pass, count | whole IP from a supply ramp, en low, start through the sequencer under d_cosim | 732 s |
 | input_stage | s11_max_db, Zin and k figures | front end and bias: four .ac runs (input drive, M1 test current, CG and CS drain injections), read by tools/operating_point.py | 2 s |
 | bias_start (core) | current_ratio | bias block alone with its gate-bias loads, started from its zero-current state against its operating point | 7 s |
-| model | gain_error_db, iip3_dbm | seven block decks on transistors give the model's parameters, the model runs in Icarus, and a .ac run of the whole IP gives the transistor gain (model/bench.py) | 63 s |
+| model | gain_error_db, iip3_dbm | seven block decks on transistors give the model's parameters, the model runs in Icarus, and a .ac run of the whole IP gives the transistor gain (model/bench.py) | 53 s |
 | sequencer (no corners) | failures, unknown_outputs | the sequencer bench around three model instances and the reset test, both in Icarus | 2 s |
 | flow (no corners) | violations, setup_slack_ns, hold_slack_ns | the kit's stock OpenROAD flow on rtl/sequencer.sv, slow and fast corners, 5% derate (rtl/flow.sh) | 93 s |
 
-The run times of the analog benches come from an earlier signoff run of the
-same circuits, with eight runs sharing 8 cores, so a bench alone runs faster.
-Those of model, sequencer and flow come from single-bench runs (`signoff sim
-signoff/budlna.toml BENCH`, model at typical as the first step of
-`make model-detector`, 63 to 78 s over the four corners). The whole
-`.ci/run` of this tree took 24.4 minutes on 8 cores. The co-simulated sequencer can run
+The run times of the analog benches and the model come from the CI run of
+this tree, with eight runs sharing 8 cores, so a bench alone runs faster.
+Those of sequencer and flow come from single-bench runs (`signoff sim
+signoff/budlna.toml BENCH`). The whole `.ci/run` of this tree took 28.5
+minutes on 8 cores, and testmode (fourteen runs) and top (four) set the
+pace. The co-simulated sequencer can run
 only once in a deck, so the benches that need the balun loss load
 benches/balun_loss.cir after their main analysis. The tests of tests/run check
 the noise bench on a matched 7.656 dB attenuator at 85 C, the noise table's
@@ -257,7 +262,7 @@ the CI time. Both configurations simulate these merged netlists.
 | Cell | Area | DRC | LVS | Own rule script |
 |---|---|---|---|---|
 | lna_input | 39566 um2 | clean (kit's KLayout deck, one thread) | match | no violation |
-| bias | 61389 um2 | clean | match | no violation |
+| bias | 117536 um2 | clean | match | no violation |
 
 `make rules` runs tools/rules.py on both layouts: every N+ area outside a
 well within 20 um of a substrate tie (LU.b), and the wide-line spacing rules
@@ -284,12 +289,13 @@ bias_startup) and the MIM plates swapped in the layout script (caught by LVS).
 
 | Bench | Figure | Value | Run |
 |---|---|---|---|
-| model | gain_error_db | 0.062 typical, 0.050 slow_cold, 0.071 slow_hot, 0.054 fast_cold | `signoff sim signoff/budlna.toml model --corner X`, one corner at a time, the model against the whole IP with the extracted core |
-| model | iip3_dbm | -10.33 typical, -11.70 slow_cold, -9.68 slow_hot, -11.19 fast_cold (stretch -10 dBm) | same runs, two tones on the model |
+| model | gain_error_db | 0.015 typical, 0.012 slow_cold, 0.013 slow_hot, 0.015 fast_cold | the CI run of this tree, the model against the whole IP with the extracted core |
+| model | iip3_dbm | -11.47 typical, -11.87 slow_cold, -11.32 slow_hot, -11.71 fast_cold (stretch -10 dBm) | same run, two tones on the model |
 | sequencer | failures, unknown_outputs | 0, 0 | `signoff sim signoff/budlna.toml sequencer` |
 | flow | violations | 0 | `signoff sim signoff/budlna.toml flow` |
 | flow | setup_slack_ns, hold_slack_ns | 2.005 ns, 0.093 ns (worst of slow and fast, 5% derate) | same run, 93 s on 2 threads |
 
-The planted faults cs_inputs_swapped (gain_error_db 9.3 to 11.8 dB) and
-dec_rising_edge (failures 1) were caught in `--only faults` runs. The figures above
-come from the single-bench runs named in the table.
+The planted faults cs_inputs_swapped and dec_rising_edge were caught in the
+CI run of this tree (faults 2 of 2 for signoff/budlna.toml). The sequencer
+and flow figures come from the single-bench runs named in the table and
+equal those of the CI run.
