@@ -60,10 +60,6 @@ the OpenROAD flow.
        -j 1 --out build/plots/BENCH_CORNER`` for each bench and corner
      - sparam and noise at all four corners, compression at typical and
        slow_cold
-   * - datasheet runs
-     - ``signoff sim signoff/budlna.toml BENCH --corner CORNER --samples 0
-       -j 1 --out build/runs/BENCH_CORNER``
-     - testmode at all four corners, compression at slow_hot and fast_cold
    * - records runs
      - ``make model-detector`` and ``make model-linearity``
        (model/records.py), each of which first runs ``signoff sim
@@ -309,29 +305,29 @@ settling.
      - Run
    * - Bias core current 350 to 400 ns after release from zero current, over
        its operating value (startup bench, supply up)
-     - 0.9976 (slow_hot, worst)
-     - 0.9986
+     - 0.9997 (typical, worst)
+     - 0.9997
      -
      -
      - CI run
    * - Enable time, en rising to the detector output within 10% of its
        final level (testmode bench)
-     - 60.0 (fast_cold)
-     - 84.8
-     - 92.9 (slow_hot)
+     - 77.1 (fast_cold)
+     - 95.5
+     - 100.2 (slow_cold)
      - ns
-     - datasheet runs
+     - CI run
    * - Disable time, en falling to the detector output within 10% of its
        final level (testmode bench)
-     - 30.3 (fast_cold)
-     - 34.3
-     - 34.5 (slow_hot)
+     - 29.4 (fast_cold)
+     - 34.2
+     - 36.1 (slow_hot)
      - ns
-     - datasheet runs
+     - CI run
    * - Output ripple with no input after start-up (startup bench)
      -
-     - 0.012
-     - 0.028 (slow_cold, worst)
+     - 0.0014
+     - 0.095 (slow_cold, worst)
      - mV
      - CI run
 
@@ -340,8 +336,8 @@ worst corner only, so the table gives no other corner for them. The startup
 bench holds the bias core at zero current with the supply up and releases it,
 which is harder than a supply ramp, because a ramp starts the loop by itself.
 In the top bench the supply ramps from 0 to vdd in 50 ns, rst_n is released at
-100 ns and start is pulsed at 120 ns. From there the whole circuit gave 15.73
-dB of gain at 7 GHz at typical and 14.26 dB at slow_hot, the least of the four
+100 ns and start is pulsed at 120 ns. From there the whole circuit gave 17.68
+dB of gain at 7 GHz at typical and 17.41 dB at slow_hot, the least of the four
 corners, and latched pass with a count of 32 at every corner (CI run).
 
 Electrical characteristics
@@ -364,98 +360,98 @@ both bench baluns taken out.
      - Limit
      - Run
    * - S21, least over 6.0 to 8.0 GHz
-     - 12.34 (slow_hot)
-     - 13.68
-     - 14.89 (fast_cold)
+     - 14.01 (slow_hot)
+     - 14.58
+     - 15.08 (fast_cold)
      - dB
      - at least 13
      - sparam, plots run
    * - S21 at 7 GHz
-     - 14.75 (slow_hot)
-     - 16.24
-     - 17.56 (fast_cold)
+     - 17.29 (slow_hot)
+     - 17.83
+     - 18.28 (fast_cold)
      - dB
      -
      - sparam, plots run
    * - NF, greatest over 6.0 to 8.0 GHz
-     - 3.37 (fast_cold)
-     - 4.08
-     - 4.69 (slow_hot)
+     - 3.29 (fast_cold)
+     - 3.87
+     - 4.32 (slow_hot)
      - dB
      - at most 4.5
      - noise, plots run
    * - NF at 7 GHz
-     - 2.79 (fast_cold)
-     - 3.41
-     - 3.96 (slow_hot)
+     - 2.77 (fast_cold)
+     - 3.27
+     - 3.69 (slow_hot)
      - dB
      -
      - noise, plots run
    * - NF, greatest over the band, 10 mismatch samples at typical
-     - 3.66
+     - 3.71
      -
-     - 4.30
+     - 4.01
      - dB
      - at most 4.5
      - noise, CI run
    * - S11, greatest over 6.0 to 8.0 GHz
-     - -11.20 (typical)
-     - -11.20
-     - -10.99 (fast_cold)
+     - -10.57 (typical)
+     - -10.57
+     - -10.42 (slow_cold)
      - dB
      - at most -8
      - sparam, plots run
    * - Stability factor mu, least over 0.5 to 20 GHz
-     - 1.99 (slow_hot)
-     - 2.12
-     - 2.22 (fast_cold)
+     - 1.46 (slow_hot)
+     - 1.50
+     - 1.54 (fast_cold)
      -
      - above 1
      - sparam, plots run
    * - Input P1dB at 7 GHz
-     - -19.13 (slow_cold)
-     - -18.25
-     - -18.25 (slow_hot)
+     - -20.05 (fast_cold)
+     - -19.98
+     - -19.97 (slow_hot)
      - dBm
      - at least -22
-     - compression, plots run and datasheet runs
+     - compression, CI run
    * - Input IIP3 at 7 GHz, two tones 10 MHz apart at -30 dBm each, model
-     - -11.70 (slow_cold)
-     - -10.33
-     - -9.68 (slow_hot)
+     - -11.87 (slow_cold)
+     - -11.47
+     - -11.32 (slow_hot)
      - dBm
      - stretch, at least -10
      - model bench, records runs
    * - Input IIP3 at 7 GHz, two tones at 6.95 and 7.05 GHz at -30 dBm each
-     - -11.31 (slow_cold)
-     - -10.20
-     - -9.77 (slow_hot)
+     - -11.72 (slow_cold)
+     - -11.45
+     - -11.37 (slow_hot)
      - dBm
      -
      - make model-linearity, records runs
    * - Supply power, enabled, clock running, 1.2 V, 27 C, typical only
      -
-     - 27.26
+     - 29.56
      -
      - mW
      - at most 30
      - power, CI run
    * - Test-mode detector shift, -25 dBm at 7 GHz, enabled against disabled
-     - 265.3 (slow_hot)
-     - 377.5
-     - 502.6 (fast_cold)
+     - 309.5 (slow_hot)
+     - 391.7
+     - 499.6 (fast_cold)
      - mV
      - at least 30
-     - testmode, datasheet runs
+     - testmode, CI run
 
 The S11 figures also meet the stretch goal of -10 dB at every corner. The
-IIP3 stretch goal is met only at slow_hot. The model's IIP3 is read on the
+IIP3 stretch goal is missed at every corner. The model's IIP3 is read on the
 model with the corner's parameters, and the second IIP3 row is a transistor
 run of the signal path with the extracted core, read from the third-order
 products at 6.85 and 7.15 GHz. The
 compression bench steps the input from -34 dBm in 1 dB steps and refers the
-power to the device pins. P1dB reads -18.248 dBm at slow_hot and -18.417 dBm
-at fast_cold (datasheet runs), so the maximum above is the slow_hot figure.
+power to the device pins. P1dB reads -20.04 dBm at slow_cold, so the least
+figure above is that of fast_cold by 0.01 dB.
 The supply power is specified at the typical corner only.
 
 .. figure:: plots/s21.png
@@ -494,7 +490,7 @@ decisions, disables the LNA, waits and counts again. While the LNA is
 enabled, the amplified tone raises the detector output above the threshold
 and every decision should be 1. While it is disabled, every decision should
 be 0. SETTLE and WINDOW are 16 clock periods each, so at 100 MHz each wait
-(160 ns) is longer than the worst enable time above (92.9 ns at slow_hot).
+(160 ns) is longer than the worst enable time above (100.2 ns at slow_cold).
 
 Apply these conditions:
 
@@ -558,8 +554,8 @@ Then run the test as follows:
 A fail means that the part did not show the required shift between enabled
 and disabled under these conditions. It does not tell you which block failed.
 The row behind this test requires a shift of at least 30 mV at every corner
-before trim, and the datasheet runs gave 265.3 mV or more. In the testmode
-bench, every decision was right at every corner (datasheet runs) and in each
+before trim, and the CI run gave 309.5 mV or more. In the testmode
+bench, every decision was right at every corner (CI run) and in each
 of 10 mismatch samples at typical (CI run), with vdd - vth = 0.15 V. The top
 bench, in which the sequencer runs the test under co-simulation, applies
 vdd - vth = 0.10 V and latched pass with a count of 32 at every corner (CI
@@ -575,11 +571,11 @@ run).
    of the specification at -25 dBm.
 
 The detector curve shows how much margin the test has. On the model, the
-shift at -25 dBm is 397 mV at typical and 276 mV at slow_hot, close to the
-377 mV and 265 mV of the testmode bench on transistors, which feeds the IP
+shift at -25 dBm is 422 mV at typical and 325 mV at slow_hot, close to the
+392 mV and 309 mV of the testmode bench on transistors, which feeds the IP
 through a bench balun with 0.18 dB of loss. The shift levels off above about
--20 dBm, where the detector saturates, and falls to the 30 mV limit near
--35 dBm at slow_hot.
+-20 dBm, where the detector saturates, and falls to 39 mV at -35 dBm at
+slow_hot.
 
 The model
 ---------
@@ -610,7 +606,7 @@ compares the model's gain at 7 GHz with the whole IP on transistors, with the
 extracted core, from the same source into the same load. The specification
 allows 1 dB.
 
-.. list-table:: Model against transistors at 7 GHz (model bench, records runs)
+.. list-table:: Model against transistors at 7 GHz (model bench, CI run)
    :header-rows: 1
 
    * - Corner
@@ -619,31 +615,31 @@ allows 1 dB.
      - gain_error_db
      - Model NF
    * - typical
-     - 16.30 dB
-     - 16.24 dB
-     - 0.062
-     - 3.44 dB
+     - 17.84 dB
+     - 17.83 dB
+     - 0.015
+     - 3.32 dB
    * - slow_cold
-     - 16.02 dB
-     - 15.97 dB
-     - 0.050
-     - 2.95 dB
+     - 18.07 dB
+     - 18.06 dB
+     - 0.012
+     - 2.83 dB
    * - slow_hot
-     - 14.82 dB
-     - 14.75 dB
-     - 0.071
-     - 3.99 dB
+     - 17.30 dB
+     - 17.29 dB
+     - 0.013
+     - 3.74 dB
    * - fast_cold
-     - 17.62 dB
-     - 17.56 dB
-     - 0.054
-     - 2.81 dB
+     - 18.30 dB
+     - 18.28 dB
+     - 0.015
+     - 2.80 dB
 
 The model's noise is sized from a .noise run of the signal path with no
-bench balun, so its NF at 7 GHz is close to the 3.41 dB of the noise bench at
+bench balun, so its NF at 7 GHz is close to the 3.27 dB of the noise bench at
 typical, but it is a model figure and not the NF of the specification.
 Sweeps too long for CI run on the model as make targets. ``make model-linearity`` gives P1dB and
-IIP3 across the band at every corner (least model P1dB in band -21.05 dBm at
+IIP3 across the band at every corner (least model P1dB in band -22.43 dBm at
 slow_cold, 6.5 GHz), and ``make model-detector`` gives the detector curve
 above. Their tables are in doc/model.rst.
 

@@ -382,7 +382,7 @@ and E3 were then fixed in the bias and the retuned signal path.
        21.8 against 25.7 mS), against 7% in the input stage, because vbgain
        is half a VGS/R current and vbsink mostly one (operating points on the
        schematic). The extracted core reads
-       12.34 dB of S21 and 4.69 dB of NF at slow_hot in the CI run, and the
+       12.34 dB of S21 and 4.69 dB of NF at slow_hot in the CI run of the second cut, and the
        hot crossings show the same loss.
      - serious
      - Each stage's bias loses its temperature part, judged at both slow
