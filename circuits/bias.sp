@@ -57,7 +57,7 @@ XRt6 t5 target vss rppd w=1u l=4.2u
 * DIBL alone.
 XRd1 vdd cg_drain vss rppd w=1u l=4.1u $ about one unit against six, so the replica carries about 6 I0
 XMcgreplica cg_drain vbcg cg_source vss sg13_lv_nmos w=24u l=0.13u ng=12 $ M1 density at 2u fingers, 24u for its offset
-XRcgloss cg_source vss vss rppd w=14u l=0.5u $ 15 Ohm is a 2.1 Ohm Lin loss times the M1 current ratio of 7
+XRcgloss cg_source vss vss rppd w=14u l=0.5u $ stands for Lin's series loss at the replica (1.7 Ohm times the M1 current ratio of 6.7 is 11.6 Ohm)
 
 * servo amplifier, cg_drain against target
 XMtaila taila tdiode vss vss sg13_lv_nmos w=16u l=4u ng=4 $ I0 off the long diode, so both tails match within 1%
@@ -117,7 +117,7 @@ XCdet vbdet vss cap_cmim w=20u l=20u $ 0.6 pF
 * vbsink servo, tail replica at the output's VDS
 * A replica follower sets the replica tail's drain at the output level, so the tails do not
 * lose current at the low supply, where the outputs sit 0.3 V below the tail's VGS.
-XMttflat ttdiode vgs_mirror vdd vdd sg13_lv_pmos w=64u l=2u ng=16 $ Iv
+XMttflat ttdiode vgs_mirror vdd vdd sg13_lv_pmos w=64u l=2u ng=16 $ 2 Iv
 XMttdiode ttdiode ttdiode vss vss sg13_lv_nmos w=16u l=4u ng=4
 XMttsink tail_target ttdiode vss vss sg13_lv_nmos w=16u l=4u ng=4
 XRtt1 vdd tt1 vss rppd w=1u l=4.2u

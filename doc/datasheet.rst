@@ -9,8 +9,9 @@ cross-coupled common-gate pair (M1/M2) matches the 50 Ohm differential source,
 and a common-source pair (M3/M4) senses the same input nodes. A combining gain
 stage adds the two paths, so part of the channel noise of M1/M2 cancels while
 the signal adds, and a source-follower buffer drives 100 Ohm differential. A
-constant-gm bias with a start-up circuit feeds every stage, each through a
-replica that sits at the stage's own drain voltage.
+constant-gm bias with a start-up circuit feeds every stage. The input
+stage, the gain stage and the follower's tail are each set through a replica
+whose drain sits at the stage's own drain voltage.
 
 The IP has a production test mode that needs only one CW source and a digital
 readout. A square-law detector senses the gain-stage outputs, a StrongARM
