@@ -121,7 +121,9 @@ its reason, in signoff/pending, which `make test` prints.
 The project needs the machine's own tools: ngspice 45 with the IHP SG13G2
 PDK under $PDK_ROOT, Icarus Verilog, KLayout (with the klayout module of
 $PYTHON_EXE), Magic, Netgen, GNU make, Python 3 with numpy and scikit-rf
-(.ci/run installs both from the package registry), and `signoff`, the
+(.ci/run installs both from the package registry), matplotlib for `make
+plots` (`python3 -m pip install matplotlib`, which CI does not need), and
+`signoff`, the
 project's sign-off command, which this project never edits or wraps. Only a last line
 of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the list in signoff/pending.
