@@ -28,8 +28,10 @@ LAYERS = {
     'Via1': (19, 0), 'Metal2': (10, 0), 'Via2': (29, 0), 'Metal3': (30, 0),
     'Via3': (49, 0), 'Metal4': (50, 0), 'Via4': (66, 0), 'Metal5': (67, 0),
     'TopVia1': (125, 0), 'TopMetal1': (126, 0), 'NWell': (31, 0),
-    'Metal4.pin': (50, 2), 'Metal4.text': (50, 25),
 }
+PIN_LAYERS = ('Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1')
+LAYERS.update({f'{name}.pin': (LAYERS[name][0], 2) for name in PIN_LAYERS})
+LAYERS.update({f'{name}.text': (LAYERS[name][0], 25) for name in PIN_LAYERS})
 
 # Via size, space, space in arrays over 3 by 3, end enclosure, side enclosure
 VIAS = {
@@ -191,6 +193,12 @@ class Core:
                 bottom = starts[1] + j * (size + space)
                 self.rect(via, left, bottom, left + size, bottom + size)
 
+    # Mark a port on a metal shape of its net
+    def label(self, net, layer, x0, y0, x1, y1):
+        self.rect(f'{layer}.pin', x0, y0, x1, y1)
+        text = pya.Text(net, pya.Trans((x0 + x1) // 2, (y0 + y1) // 2))
+        self.top.shapes(self.index[f'{layer}.text']).insert(text)
+
     # Drop from Metal5 or TopMetal1 to Metal3 inside the box
     def stack(self, upper, x0, y0, x1, y1):
         if upper == 'TopMetal1':
@@ -292,230 +300,8 @@ def capacitor_block(core, device):
     return block.finish(1000, 0, 1000)
 
 
-class Row:
-    def __init__(self, kind, items, bulk=None):
-        self.kind = kind
-        self.items = items
-        self.bulk = bulk
-
-
-def item_width(items):
-    return sum(block.width for block, _ in items)
-
-
-# Split a pair into equal pieces in ABBA order, dummies at both ends of each row
-def pair_groups(core, first, second, bulk):
-    total = 2 * first.ng * (first.l + 380)
-    rows = max(1, min(first.ng, math.ceil(total / ROW_WIDTH)))
-    per_row = 4 if first.ng >= 8 * rows else 2 if first.ng >= 2 * rows else 1
-    pieces = rows * per_row
-    fingers = [first.ng // pieces + (1 if i < first.ng % pieces else 0) for i in range(pieces)]
-    dummy_nets = {'d': bulk, 'g': bulk, 's': bulk}
-    result = []
-    for row in range(rows):
-        order = 'ABBA' * (per_row // 2) if per_row > 1 else 'AB'
-        counts = fingers[row * per_row:(row + 1) * per_row]
-        items = [(mos_block(core, first, 1, dummy_nets), False)]
-        used = {'A': 0, 'B': 0}
-        for position, letter in enumerate(order):
-            device = first if letter == 'A' else second
-            nets = dict(zip('dgs', device.nodes[:3]))
-            block = mos_block(core, device, counts[used[letter]], nets)
-            used[letter] += 1
-            items.append((block, position >= len(order) / 2))
-        items.append((mos_block(core, first, 1, dummy_nets), True))
-        result.append(items)
-    return result
-
-
-def size_key(device):
-    return (device.model, device.w, device.l, device.ng)
-
-
-# Pair devices of equal size in netlist order
-def find_pairs(devices):
-    pairs, waiting = [], {}
-    for device in devices:
-        key = size_key(device)
-        if key in waiting:
-            pairs.append((waiting.pop(key), device))
-        else:
-            waiting[key] = device
-    singles = [device for device in devices if device in waiting.values()]
-    return pairs, singles
-
-
-def differential_sides(ports):
-    sides = {}
-    for port in ports:
-        stem = port[:-1]
-        if port.endswith('p') and stem + 'n' in ports:
-            sides[port], sides[stem + 'n'] = 'left', 'right'
-    return sides
-
-
-# Orient each pair so that its nets sit on their own side, and pass the sides on
-def orient(pairs, sides):
-    oriented = []
-    for first, second in pairs:
-        mapped = [(a, b) for a, b in zip(first.nodes, second.nodes) if a != b]
-        if any(sides.get(a) == 'right' or sides.get(b) == 'left' for a, b in mapped):
-            first, second = second, first
-            mapped = [(b, a) for a, b in mapped]
-        for a, b in mapped:
-            sides.setdefault(a, 'left')
-            sides.setdefault(b, 'right')
-        oriented.append((first, second))
-    return oriented
-
-
-# Pack blocks into rows that are symmetric about x = 0
-def symmetric_rows(kind, pairs, singles):
-    rows, current = [], []
-    for group in pairs + [(single,) for single in singles]:
-        width = sum(block.width for block in group) + ROW_GAP * len(group)
-        if current and sum(w for _, w in current) + width > ROW_WIDTH:
-            rows.append(current)
-            current = []
-        current.append((group, width))
-    if current:
-        rows.append(current)
-    result = []
-    for row in rows:
-        pairs_here = [group for group, _ in row if len(group) == 2]
-        centre = [(group[0], False) for group, _ in row if len(group) == 1]
-        left = [(group[0], False) for group in reversed(pairs_here)]
-        right = [(group[1], True) for group in pairs_here]
-        result.append(Row(kind, left + centre + right))
-    return result
-
-
-# Fill rows from the left, never splitting a group
-def packed_rows(kind, groups, bulk):
-    rows, current = [], []
-    for group in groups:
-        width = item_width(current + group) + ROW_GAP * (len(current) + len(group) - 1)
-        if current and width > ROW_WIDTH:
-            rows.append(Row(kind, current, bulk))
-            current = []
-        current += group
-    if current:
-        rows.append(Row(kind, current, bulk))
-    return rows
-
-
-def build(cell_name, netlist, output):
-    ports, devices = read_netlist(netlist, cell_name)
-    print(f'{cell_name}: {len(devices)} devices read from {netlist}')
-    core = Core(cell_name)
-    sides = differential_sides(ports)
-    differential = bool(sides)
-    matched = []
-
-    nmos = [d for d in devices if d.model == 'sg13_lv_nmos']
-    pmos = [d for d in devices if d.model == 'sg13_lv_pmos']
-    if len({d.nodes[3] for d in nmos}) > 1:
-        raise ValueError('NMOS bulks on several nets, but the substrate is one net')
-
-    # Sort capacitor and resistor pairs by area, largest at the centre line
-    rows = []
-    for model, builder in (('cap_cmim', capacitor_block), ('rppd', resistor_block)):
-        group = [d for d in devices if d.model == model]
-        pairs, singles = find_pairs(group)
-        pairs = orient(sorted(pairs, key=lambda p: -p[0].w * p[0].l), sides)
-        matched += pairs
-        blocks = [tuple(builder(core, d) for d in pair) for pair in pairs]
-        rows.append(symmetric_rows(model, blocks, [builder(core, d) for d in singles]))
-    capacitor_rows, resistor_rows = rows
-
-    # Interleave MOS pairs, then pack the single devices, one well per bulk net
-    mos_rows = []
-    for model, group in (('sg13_lv_nmos', nmos), ('sg13_lv_pmos', pmos)):
-        for bulk in sorted({d.nodes[3] for d in group}):
-            members = [d for d in group if d.nodes[3] == bulk]
-            pairs, singles = find_pairs(members)
-            matched += pairs
-            groups = [group for first, second in pairs
-                      for group in pair_groups(core, first, second, bulk)]
-            # Keep each interleaved pair on the centre line of a differential core
-            if differential:
-                mos_rows += [Row(model, group, bulk) for group in groups]
-                groups = []
-            groups += [[(mos_block(core, d, d.ng, dict(zip('dgs', d.nodes[:3]))), False)]
-                       for d in singles]
-            mos_rows += packed_rows(model, groups, bulk)
-    rows = capacitor_rows + mos_rows + resistor_rows
-    print(f'{cell_name}: {len(rows)} rows, {len(matched)} matched pairs')
-
-    # Place rows bottom up, each above its own wiring channel
-    channels = []
-    y = 0
-    for row in rows:
-        nets = {pin[0] for block, _ in row.items for pin in block.pins}
-        if row.bulk:
-            nets.add(row.bulk)
-        channel = {'nets': nets, 'bottom': y, 'pins': []}
-        y += TRACK_GAP + sum(track_height(net) + TRACK_GAP for net in nets) + ROW_GAP
-        width = item_width(row.items) + ROW_GAP * (len(row.items) - 1)
-        x = left = snap(-width / 2)
-        top = y
-        for block, mirror in row.items:
-            channel['pins'] += core.place(block, x, y, mirror)
-            top = max(top, y + block.height)
-            x += block.width + ROW_GAP
-        if row.bulk:
-            top = tie_strip(core, row, left, x - ROW_GAP, y, top, channel['pins'])
-        channel['left'], channel['right'] = left, x - ROW_GAP
-        channels.append(channel)
-        y = top + ROW_GAP
-
-    # Mirror the tracks and spines of matched nets about the centre line
-    partners = {}
-    for first, second in matched:
-        for a, b in zip(first.nodes, second.nodes):
-            if a != b:
-                partners.setdefault(a, b)
-                partners.setdefault(b, a)
-    for net in sorted({net for channel in channels for net in channel['nets']}):
-        if net not in sides:
-            mirror = {'left': 'right', 'right': 'left'}.get(sides.get(partners.get(net)))
-            sides[net] = mirror or centroid_side(channels, net, differential)
-            if net in partners and partners[net] not in sides:
-                sides[partners[net]] = {'left': 'right', 'right': 'left'}.get(sides[net], 'both')
-    # Swap the halves from one channel to the next, so that stubs of both sides cross alike
-    for number, channel in enumerate(channels):
-        left, centre, right = mirrored(channel['nets'], sides, partners)
-        if number % 2:
-            left, right = right, left
-        cursor = channel['bottom'] + TRACK_GAP
-        channel['tracks'] = {}
-        for net in left[::-1] + centre + right:
-            channel['tracks'][net] = (cursor, cursor + track_height(net))
-            cursor += track_height(net) + TRACK_GAP
-    route(core, channels, ports, sides, partners)
-
-    os.makedirs(os.path.dirname(output) or '.', exist_ok=True)
-    core.layout.write(output)
-    box = core.top.dbbox()
-    print(f'{cell_name}: wrote {output}, {box.width():.1f} by {box.height():.1f} um')
-
-
-def track_height(net):
-    return POWER_TRACK if net in POWER_NETS else SIGNAL_TRACK
-
-
-# Order nets as left ones, centre ones, then the partners of the left ones
-def mirrored(nets, sides, partners):
-    left = sorted(net for net in nets if sides[net] == 'left')
-    right = [partners[net] for net in left if partners.get(net) in nets and sides[partners[net]] == 'right']
-    right += sorted(net for net in nets if sides[net] == 'right' and net not in right)
-    centre = sorted(net for net in nets if sides[net] not in ('left', 'right'))
-    return left, centre, right
-
-
 # Draw the substrate or well tie along the top of a MOS row, lifted at both ends
-def tie_strip(core, row, left, right, row_y, row_top, pins):
-    well = row.kind == 'sg13_lv_pmos'
+def tie_strip(core, well, bulk, left, right, row_y, row_top, pins):
     height = 1000 if well else 600
     strip_left, strip_right = left - 1000, right + 1000
     strip_y = row_top + (500 if well else 300)
@@ -525,76 +311,34 @@ def tie_strip(core, row, left, right, row_y, row_top, pins):
     for x in (left - 500, right + 500):
         core.rect('Metal1', x - 155, middle - 155, x + 155, middle + 155)
         core.rect('Via1', x - 95, middle - 95, x + 95, middle + 95)
-        pins.append([row.bulk, x, 200, 'Metal2', middle + 145])
+        pins.append([bulk, x, 200, 'Metal2', middle + 145])
     top = strip_y + height
     if well:
         core.rect('NWell', strip_left - 300, row_y, strip_right + 300, top + 300)
     return top + (300 if well else 0)
 
 
-def route(core, channels, ports, sides, partners):
-    # Give a vertical spine to every port and to every net in several channels
-    count = {}
-    for channel in channels:
-        for net in channel['nets']:
-            count[net] = count.get(net, 0) + 1
-    spined = {net for net in count if net in ports or count[net] > 1}
-    spines = {}
-    inner_left, inner_centre, inner_right = mirrored(spined - set(ports), sides, partners)
-    outer_left, outer_centre, outer_right = mirrored(spined & set(ports), sides, partners)
-    edges = {'left': min(c['left'] for c in channels) - 2000,
-             'right': max(c['right'] for c in channels) + 2000}
-    # Keep the differential ports outermost, at the edge where the inductors connect
-    for side, sign, nets in (('left', -1, inner_left + inner_centre + outer_centre + outer_left),
-                             ('right', 1, inner_right + inner_centre + outer_centre + outer_right)):
-        x = edges[side]
-        for net in nets:
-            width = POWER_SPINE if net in POWER_NETS else SIGNAL_SPINE
-            spines.setdefault(net, []).append((x + sign * width // 2, width))
-            x += sign * (width + SPINE_GAP)
 
-    # Draw the tracks, the stubs down to them and the spines across them
-    for channel in channels:
-        for net, (y0, y1) in channel['tracks'].items():
-            xs = []
-            for pin_net, x, width, layer, top in channel['pins']:
-                if pin_net != net:
-                    continue
-                half = width // 2
-                xs += [x - half, x + half]
-                stub_bottom = y0 if layer != 'TopMetal1' else min(y0, (y0 + y1) // 2 - 630)
-                core.rect(layer, x - half, stub_bottom, x + half, top)
-                if layer == 'Metal2':
-                    core.vias('Via2', x - half, y0, x + half, y1)
-                else:
-                    core.stack(layer, x - half, y0, x + half, y1)
-            for centre, width in spines.get(net, []):
-                xs += [centre - width // 2, centre + width // 2]
-            core.rect('Metal3', min(xs) - 300, y0, max(xs) + 300, y1)
-    for net, columns in spines.items():
-        spans = [c['tracks'][net] for c in channels if net in c['tracks']]
-        low = min(s[0] for s in spans)
-        high = max(s[1] for s in spans)
-        for centre, width in columns:
-            x0, x1 = centre - width // 2, centre + width // 2
-            core.rect('Metal4', x0, low, x1, high)
-            for y0, y1 in spans:
-                core.vias('Via3', x0, y0, x1, y1)
-            if net in ports:
-                core.rect('Metal4.pin', x0, low, x1, high)
-                for layer in ('Metal4.pin', 'Metal4.text'):
-                    text = pya.Text(net, pya.Trans(centre, (low + high) // 2))
-                    core.top.shapes(core.index[layer]).insert(text)
+# Draw the input stage
+def draw_lna_input(core, devices):
+    raise NotImplementedError('lna_input floorplan')
 
 
-# Put a net on the side of its pins, or on both sides of a differential core when centred
-def centroid_side(channels, net, differential):
-    xs = [pin[1] for c in channels for pin in c['pins'] if pin[0] == net] or [0]
-    spread = max(c['right'] for c in channels) - min(c['left'] for c in channels)
-    mean = sum(xs) / len(xs)
-    if differential and abs(mean) < 0.05 * spread:
-        return 'both'
-    return 'left' if mean <= 0 else 'right'
+# Draw the bias block
+def draw_bias(core, devices):
+    raise NotImplementedError('bias floorplan')
+
+
+def build(cell_name, netlist, output):
+    ports, devices = read_netlist(netlist, cell_name)
+    print(f'{cell_name}: {len(devices)} devices read from {netlist}')
+    core = Core(cell_name)
+    named = {device.name: device for device in devices}
+    {'lna_input': draw_lna_input, 'bias': draw_bias}[cell_name](core, named)
+    os.makedirs(os.path.dirname(output) or '.', exist_ok=True)
+    core.layout.write(output)
+    box = core.top.dbbox()
+    print(f'{cell_name}: wrote {output}, {box.width():.1f} by {box.height():.1f} um')
 
 
 build(CELL, NETLIST, OUTPUT)
