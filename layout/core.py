@@ -319,9 +319,383 @@ def tie_strip(core, well, bulk, left, right, row_y, row_top, pins):
 
 
 
+# Metal stack of the input stage, and the cut above each level
+LAYERS.update({'TopVia2': (133, 0), 'TopMetal2': (134, 0)})
+VIAS.update({'Via1': (190, 220, 290, 50, 10), 'TopVia1': (420, 420, 420, 420, 420),
+             'TopVia2': (900, 1060, 1060, 500, 500)})
+METALS = ('Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2')
+CUTS = ('Via1', 'Via2', 'Via3', 'Via4', 'TopVia1', 'TopVia2')
+
+# Input stage pitches, in nm
+FINGER_PITCH = 510
+ISLAND_PITCH = 2640
+CROSS_SPACE = 2000
+CROSS_REACH = 9000
+
+
+# Draw into a cell of its own, which the top cell places twice
+class Half(Core):
+    def __init__(self, core, name):
+        self.layout, self.index, self.pcells = core.layout, core.index, core.pcells
+        self.top = core.layout.create_cell(name)
+
+    def insert(self, cell, x, y):
+        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+
+
+# Fill a box on every metal from low to high, with via arrays set in from its edges
+# The inset keeps the arrays of two abutting boxes a via space apart.
+def plate(core, low, high, x0, y0, x1, y1, inset=150):
+    first = METALS.index(low)
+    for level in range(first, METALS.index(high) + 1):
+        core.rect(METALS[level], x0, y0, x1, y1)
+        if level > first:
+            core.vias(CUTS[level - 1], x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+
+# Draw the left part of a track, from its outer end to the crossing zone
+def track(half, low, high, span, outer):
+    plate(half, low, high, outer, span[0], -CROSS_REACH - CROSS_SPACE, span[1])
+
+
+# Swap the nets of two tracks at the centre line
+# The net of the lower left track climbs to the upper right one on the track
+# layers. The net of the upper left track drops to the lower right one on a
+# bridge one level up, which lies over the rising net across the zone.
+def crossing(core, lower, upper, low, high, cut_floor=None):
+    (y0, y1), (y2, y3) = lower, upper
+    reach, space = CROSS_REACH, CROSS_SPACE
+    width = reach - space // 2
+    bridge = METALS.index(high) + 1
+    landing = reach + space + width // 2
+
+    # Rising net
+    plate(core, low, high, -reach - space, y0, reach, y1)
+    plate(core, low, high, reach - width, y1, reach, y2)
+    plate(core, low, high, reach - width, y2, reach + space, y3)
+
+    # Falling net
+    plate(core, low, high, -reach - space, y2, -reach + width, y3)
+    core.rect(METALS[bridge], -reach, y0, -reach + width, y3)
+    core.rect(METALS[bridge], -reach, y0, landing, y1)
+    core.vias(CUTS[bridge - 1], -reach + 150, y2 + 150, -reach + width - 150, y3 - 150)
+    core.vias(CUTS[bridge - 1], reach + space + 150, max(y0, cut_floor or y0) + 150, landing - 150, y1 - 150)
+
+
+# Place rppd units with their bodies along y, and return the end boxes of each
+def rppd_units(core, width, length, corners):
+    cell = core.pcell('rppd', w=microns(width), l=microns(length))
+    ends = sorted(core.boxes(cell, 'Metal1'), key=lambda box: box.bottom)
+    units = []
+    for x, y in corners:
+        core.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+        units.append([end.moved(x, y) for end in ends])
+    return units
+
+
+# Place rppd units with their bodies along x, and return the end boxes of each, left first
+def rppd_units_across(core, width, length, corners):
+    cell = core.pcell('rppd', w=microns(width), l=microns(length))
+    turn = pya.Trans(pya.Trans.R90, 0, 0)
+    ends = sorted((end.transformed(turn) for end in core.boxes(cell, 'Metal1')), key=lambda box: box.left)
+    units = []
+    for x, y in corners:
+        core.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x + length, y) * turn))
+        units.append([end.moved(x + length, y) for end in ends])
+    return units
+
+
+# Join the two ends of a dummy unit around its outer side
+def short_dummy(core, ends, outward):
+    first, second = ends
+    if first.left == second.left:
+        x = first.left - 1000 if outward < 0 else first.right + 700
+        for end in ends:
+            core.rect('Metal1', min(x, end.left), end.bottom, max(x + 300, end.right), end.top)
+        core.rect('Metal1', x, first.bottom, x + 300, second.top)
+    else:
+        y = first.bottom - 1000 if outward < 0 else first.top + 700
+        for end in ends:
+            core.rect('Metal1', end.left, min(y, end.bottom), end.right, max(y + 300, end.top))
+        core.rect('Metal1', first.left, y, second.right, y + 300)
+
+
+# Contact a gate strap from a Metal1 island and lift it to Metal2
+def gate_contacts(core, x, y):
+    core.rect('Metal1', x - 145, y + 80, x + 145, y + 1110)
+    for row in range(3):
+        core.rect('Cont', x - 80, y + 130 + 340 * row, x + 80, y + 290 + 340 * row)
+        core.rect('Via1', x - 95, y + 90 + 410 * row, x + 95, y + 280 + 410 * row)
+
+
+# Contact a dummy gate strap under Metal1 that is tied to vss
+def dummy_contacts(core, x, y):
+    for row in range(3):
+        core.rect('Cont', x - 80, y + 130 + 340 * row, x + 80, y + 290 + 340 * row)
+
+
+# Draw the common-source pair M3/M4, its gate and drain tracks, CC3 and CN3
+def draw_cs_half(half, devices, row, fingers, tracks):
+    centre = fingers // 2
+    inner = centre - 1 - devices['XM3'].ng // 2 - devices['XM4'].ng // 2
+    row_left = -(fingers * FINGER_PITCH + 300) // 2
+    edge = row_left - 16000
+
+    def strip(k):
+        return (k - centre) * FINGER_PITCH
+
+    # Pieces of four fingers, ABBA from the centre line outward
+    for slot in range(devices['XM3'].ng // 4):
+        first = centre - inner - 4 * (slot + 1)
+        drain, gate = tracks['cs_drain' + 'ABBA'[slot % 4]], tracks['cs_gate' + 'ABBA'[slot % 4]]
+        half.rect('GatPoly', strip(first) + 190, row + 2100, strip(first + 4) - 190, row + 3140)
+        half.rect('Metal2', strip(first + 1) - 145, row + 2140, strip(first + 3) + 145, row + 3250)
+        for k in (first + 1, first + 3):
+            x = strip(k)
+            half.rect('Metal1', x - 105, row, x + 105, row + 2000)
+            half.vias('Via1', x - 105, row, x + 105, row + 1930)
+            half.rect('Metal2', x - 150, drain[0], x + 150, row + 1930)
+            half.vias('Via2', x - 150, drain[0], x + 150, drain[1])
+            gate_contacts(half, x, row + 2100)
+            half.rect('Metal2', x - 360, row + 3250, x + 360, gate[1])
+            half.vias('Via2', x - 360, gate[0], x + 360, gate[1])
+        for k in (first, first + 2, first + 4):
+            half.rect('Metal1', strip(k) - 80, row + 2000, strip(k) + 80, tracks['vss_bar'][0])
+
+    # End dummy, gate tied to vss
+    half.rect('GatPoly', strip(0) + 105, row + 2100, strip(0) + 405, row + 3140)
+    dummy_contacts(half, strip(0) + 255, row + 2100)
+    half.rect('Metal1', strip(0) - 80, row + 2000, strip(1) + 80, tracks['vss_bar'][0])
+
+    # Source bar with its substrate tie, joined to the vss strap at the end
+    vss_bar, vss_strap = tracks['vss_bar'], tracks['vss_strap']
+    plate(half, 'Metal1', 'Metal2', edge, vss_strap[0], 0, vss_strap[1])
+    plate(half, 'Metal1', 'Metal1', row_left - 3000, vss_bar[0], 0, vss_bar[1])
+    plate(half, 'Metal1', 'Metal2', row_left - 3000, vss_strap[1], row_left + 230, vss_bar[1])
+    tie = half.pcell('ptap1', w=microns(3000 - row_left), l='0.6u')
+    half.insert(tie, row_left - 3000, vss_bar[0] + 700)
+
+    # Drain and gate tracks
+    track(half, 'Metal3', 'Metal4', tracks['cs_drainA'], edge)
+    track(half, 'Metal3', 'Metal4', tracks['cs_drainB'], row_left - 5500)
+    track(half, 'Metal3', 'Metal5', tracks['cs_gateA'], row_left - 1000)
+    track(half, 'Metal3', 'Metal5', tracks['cs_gateB'], row_left - 1000)
+
+    # CC3 on the gate track of M3
+    top = tracks['cs_gateA'][1]
+    coupling = devices['XCC3']
+    half.insert(half.pcell('cmim', w=microns(coupling.w), l=microns(coupling.l)), -tracks['gap'] - coupling.w, top)
+
+    # CN3 beside it, top plate dropped to the csn track past the row end
+    neutral = devices['XCN3']
+    cell = half.pcell('cmim', w=microns(neutral.w), l=microns(neutral.l))
+    half.insert(cell, row_left - 2600, top)
+    top_plate = cell.bbox_per_layer(half.index['TopMetal1']).left + row_left - 2600
+    plate(half, 'Metal3', 'TopMetal1', row_left - 5500, top + 1000, row_left - 3500, top + 4000)
+    half.rect('TopMetal1', row_left - 3500, top + 1000, top_plate + 500, top + 4000)
+    plate(half, 'Metal3', 'Metal4', row_left - 5500, tracks['cs_drainB'][1], row_left - 3500, top + 1000)
+
+    # R3P: two units in parallel between the vdd edge and the csp track, dummies outside
+    load = devices['XR3P']
+    corners = [(row_left - 12000, 8000 + number * (load.w // 2 + 1000)) for number in range(4)]
+    units = rppd_units_across(half, load.w // 2, load.l, corners)
+    for number, (left, right) in enumerate(units):
+        half.rect('Metal1', edge + 3000, left.bottom, left.right, left.top)
+        if number in (1, 2):
+            half.vias('Via1', right.left, right.bottom, right.right, right.top)
+            half.rect('Metal2', right.left, tracks['cs_drainA'][0], right.right, right.top)
+            half.vias('Via2', right.left, tracks['cs_drainA'][0], right.right, tracks['cs_drainA'][1])
+    short_dummy(half, units[0], -1)
+    short_dummy(half, units[3], 1)
+    return edge
+
+
+# Draw the common-gate pair M1/M2 in islands under the input straps, CX2 and R1P
+def draw_cg_half(half, devices, row, edge, tracks):
+    slots = devices['XM1'].ng // 4
+    inner = CROSS_REACH + CROSS_SPACE + 2500
+    outer = inner + slots * ISLAND_PITCH - 300
+    strap_far, strap_own = tracks['strap_far'], tracks['strap_own']
+    landing = tracks['landing']
+
+    # Islands of four fingers, ABBA from the centre line outward
+    island = half.pcell('nmos', w=microns(4 * 2000), l='0.13u', ng=4)
+    runs = []
+    for slot in range(slots):
+        letter = 'ABBA'[slot % 4]
+        left = -inner - slot * ISLAND_PITCH - 2340
+        right = left + 2340
+        half.insert(island, left, row)
+        if runs and runs[-1][0] == letter:
+            runs[-1][1] = left
+        else:
+            runs.append([letter, left, right])
+        xs = [left + 150 + k * FINGER_PITCH for k in range(5)]
+        gate, drain = tracks['cg_gate' + letter], tracks['cg_drain' + letter]
+        half.rect('GatPoly', left, row + 2100, right, row + 3140)
+        half.rect('Metal2', left + 5, row + 2140, right - 5, row + 3250)
+        for x in xs[0::2]:
+            half.rect('Metal1', x - 105, row, x + 105, row + 2000)
+            half.vias('Via1', x - 105, row, x + 105, row + 1930)
+            gate_contacts(half, x, row + 2100)
+            half.rect('Metal2', x - 140, row + 3250, x + 140, gate[1])
+            half.vias('Via2', x - 140, gate[0], x + 140, gate[1])
+        for x in xs[1::2]:
+            half.rect('Metal1', x - 80, row + 2000, x + 80, row + 3760)
+            half.rect('Via1', x - 95, row + 3520, x + 95, row + 3710)
+            half.rect('Metal2', x - 140, row + 3470, x + 140, drain[1])
+            half.vias('Via2', x - 140, drain[0], x + 140, drain[1])
+        half.rect('Metal1', xs[1] - 105, row + 3470, xs[3] + 105, row + 3760)
+
+    # Sources up to the own strap, or down under it to the far strap
+    for letter, left, right in runs:
+        if letter == 'B':
+            plate(half, 'Metal2', 'TopMetal1', left - 5, strap_own[0], right + 5, row + 1890)
+        else:
+            half.rect('Metal2', left - 5, landing[0], right + 5, row + 1890)
+            plate(half, 'Metal2', 'TopMetal1', left - 5, landing[0], right + 5, landing[1])
+
+    # Substrate tie under the own strap
+    half.insert(half.pcell('ptap1', w=microns(outer + 1000), l='0.6u'), -outer - 1000, tracks['cg_tie'])
+
+    # Straps and tracks
+    cx_right = -outer - 2000
+    track(half, 'TopMetal1', 'TopMetal1', strap_far, edge)
+    track(half, 'TopMetal1', 'TopMetal1', strap_own, -outer)
+    track(half, 'Metal3', 'Metal5', tracks['cg_gateA'], -outer - 1000)
+    track(half, 'Metal3', 'Metal5', tracks['cg_gateB'], cx_right - 5000)
+    track(half, 'Metal3', 'Metal4', tracks['cg_drainB'], -outer - 1000)
+    track(half, 'Metal3', 'Metal4', tracks['cg_drainA'], edge)
+
+    # CX2 at the row end, top plate on the far strap, bottom plate on the g2 track
+    cross = devices['XCX2']
+    half.insert(half.pcell('cmim', w=microns(cross.w), l=microns(cross.l)),
+                cx_right - 600 - cross.w, tracks['cx_bottom'])
+
+    # R1P: two units in parallel from the cgp track up to the vdd strap, dummies outside
+    load = devices['XR1P']
+    bottom = tracks['cg_drainA'][1] + 1500
+    corners = [(edge + 4500 + number * (load.w // 2 + 1000), bottom) for number in range(4)]
+    units = rppd_units(half, load.w // 2, load.l, corners)
+    for number, (low, high) in enumerate(units):
+        half.rect('Metal1', high.left, high.bottom, high.right, tracks['vdd_strap'][0])
+        if number in (1, 2):
+            half.vias('Via1', low.left, low.bottom, low.right, low.top)
+            half.rect('Metal2', low.left, tracks['cg_drainA'][0], low.right, low.top)
+            half.vias('Via2', low.left, tracks['cg_drainA'][0], low.right, tracks['cg_drainA'][1])
+    short_dummy(half, units[0], -1)
+    short_dummy(half, units[3], 1)
+
+    # vdd strap along the top and down the edge to R3P
+    vdd = tracks['vdd_strap']
+    plate(half, 'Metal1', 'Metal2', edge, vdd[0], 0, vdd[1])
+    plate(half, 'Metal1', 'Metal2', edge, 7500, edge + 3000, vdd[0])
+
+
 # Draw the input stage
+# The n half is the mirror image of the p half about x = 0: the p half is drawn
+# in a cell of its own and placed twice. Matched pieces alternate ABBA from the
+# centre line outward, which the mirror makes common-centroid, and every net
+# of a pair changes tracks at the centre line. A is the p device of a pair.
 def draw_lna_input(core, devices):
-    raise NotImplementedError('lna_input floorplan')
+    for name in ('XM1', 'XM3'):
+        device = devices[name]
+        if device.w != 2000 * device.ng or device.l != 130 or device.ng % 8:
+            raise ValueError(f'{name}: the floorplan is drawn for 2 um fingers of 0.13 um, pieces of 4 on each half')
+
+    # Tracks, bottom up
+    row = 12500
+    tracks = {
+        'vss_strap': (0, 3000), 'cs_drainA': (5000, 7000), 'cs_drainB': (9000, 11000),
+        'vss_bar': (row + 3450, row + 5450), 'cs_gateB': (row + 6000, row + 12000),
+        'cs_gateA': (row + 14000, row + 20000), 'gap': 11000,
+    }
+    coupling_top = tracks['cs_gateA'][1] + devices['XCC3'].l
+    strap_far = (coupling_top - 1040, coupling_top + 5900)
+    cg_row = strap_far[1] + CROSS_SPACE + 6000
+    tracks.update({
+        'strap_far': strap_far, 'landing': (coupling_top + 900, strap_far[1]),
+        'strap_own': (strap_far[1] + CROSS_SPACE, cg_row + 1890), 'cg_tie': strap_far[1] + CROSS_SPACE + 2000,
+        'cg_gateA': (cg_row + 4000, cg_row + 10000), 'cg_gateB': (cg_row + 12000, cg_row + 18000),
+        'cg_drainB': (cg_row + 19500, cg_row + 21500), 'cg_drainA': (cg_row + 23500, cg_row + 25500),
+        'cx_bottom': coupling_top + 2500, 'vdd_strap': (cg_row + 39100, cg_row + 42100),
+    })
+
+    # Both halves
+    fingers = 2 * (1 + devices['XM3'].ng // 2 + devices['XM4'].ng // 2 + 23)
+    half = Half(core, 'lna_input_half')
+    edge = draw_cs_half(half, devices, row, fingers, tracks)
+    draw_cg_half(half, devices, cg_row, edge, tracks)
+    for trans in (pya.Trans(), pya.Trans(pya.Trans.M90, 0, 0)):
+        core.top.insert(pya.CellInstArray(half.top.cell_index(), trans))
+    print(f'lna_input: M3/M4 on one active of {fingers} fingers, M1/M2 in {devices["XM1"].ng // 2} islands')
+
+    # Common-source row across the centre line, dummies at the centre tied to vss
+    row_left = -(fingers * FINGER_PITCH + 300) // 2
+    centre = fingers // 2 - 23
+    core.top.insert(pya.CellInstArray(core.pcell('nmos', w=microns(2000 * fingers), l='0.13u', ng=fingers).cell_index(),
+                                      pya.Trans(row_left, row)))
+    middle = -23 * FINGER_PITCH
+    core.rect('GatPoly', middle + 105, row + 2100, -middle - 105, row + 3140)
+    core.rect('Metal1', middle - 80, row + 2000, -middle + 80, tracks['vss_bar'][0])
+    for k in range(46):
+        dummy_contacts(core, middle + k * FINGER_PITCH + 255, row + 2100)
+    for k in range(47):
+        x = middle + k * FINGER_PITCH
+        core.rect('Metal1', x - 80, tracks['vss_strap'][1], x + 80, row)
+
+    # Crossings
+    crossing(core, tracks['cs_drainA'], tracks['cs_drainB'], 'Metal3', 'Metal4')
+    crossing(core, tracks['cs_gateB'], tracks['cs_gateA'], 'Metal3', 'Metal5')
+    crossing(core, tracks['strap_far'], tracks['strap_own'], 'TopMetal1', 'TopMetal1', cut_floor=coupling_top + 900)
+    crossing(core, tracks['cg_gateA'], tracks['cg_gateB'], 'Metal3', 'Metal5')
+    crossing(core, tracks['cg_drainB'], tracks['cg_drainA'], 'Metal3', 'Metal4')
+
+    # Gate bias resistors at the centre, g ends on the crossings, vbcg ends joined
+    bias = devices['XRB1']
+    xs = (-3250, -1750, 1250, 2750)
+    for y, gate, towards in ((tracks['cs_gateA'][1] + 1000, tracks['cs_gateA'], -1),
+                             (cg_row + 500, tracks['cg_gateB'], 1)):
+        units = rppd_units(core, bias.w, bias.l, [(x, y) for x in xs])
+        gate_end, vbcg_end = (0, 1) if towards < 0 else (1, 0)
+        for number in (1, 2):
+            end = units[number][gate_end]
+            core.vias('Via1', end.left, end.bottom, end.right, end.top)
+            low, high = (gate[1] - 3000, end.top) if towards < 0 else (end.bottom, gate[1])
+            core.rect('Metal2', end.left, low, end.right, high)
+            core.vias('Via2', end.left, gate[1] - 3000, end.right, gate[1])
+            end = units[number][vbcg_end]
+            core.vias('Via1', end.left, end.bottom, end.right, end.top)
+        joined = units[1][vbcg_end], units[2][vbcg_end]
+        core.rect('Metal2', joined[0].left, joined[0].bottom, joined[1].right, joined[0].top)
+        for number, outward in ((0, -1), (3, 1)):
+            short_dummy(core, units[number], outward)
+        tie = units[0][0].bottom - 700 if towards < 0 else tracks['cg_tie'] + 170
+        for number in (0, 3):
+            end = units[number][0]
+            core.rect('Metal1', end.left, min(tie, end.bottom), end.right, max(tie + 260, end.top))
+        if towards < 0:
+            core.rect('Metal1', units[0][0].left, tie, units[3][0].right, tie + 300)
+            vbcg_low = units[1][1].bottom
+        else:
+            vbcg_high = units[1][0].top
+
+    # vbcg and the tie line along the centre
+    core.rect('Metal2', -250, vbcg_low, 250, vbcg_high)
+    core.rect('Metal1', -150, tracks['vss_bar'][1] - 300, 150, tracks['cg_tie'] + 430)
+
+    # Ports
+    edge = row_left - 16000
+    for side, suffix in ((1, 'p'), (-1, 'n')):
+        def box(x0, x1):
+            return (min(side * x0, side * x1), max(side * x0, side * x1))
+        x0, x1 = box(edge, edge + 2500)
+        core.label('in' + suffix, 'TopMetal1', x0, strap_far[0], x1, strap_far[1])
+        core.label('cg' + suffix, 'Metal3', x0, tracks['cg_drainA'][0], x1, tracks['cg_drainA'][1])
+        core.label('cs' + suffix, 'Metal3', x0, tracks['cs_drainA'][0], x1, tracks['cs_drainA'][1])
+    core.label('vdd', 'Metal2', -2000, tracks['vdd_strap'][0], 2000, tracks['vdd_strap'][1])
+    core.label('vss', 'Metal2', -2000, tracks['vss_strap'][0], 2000, tracks['vss_strap'][1])
+    core.label('vbcg', 'Metal2', -250, vbcg_low + 20000, 250, vbcg_low + 22000)
 
 
 # Draw the bias block
