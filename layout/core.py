@@ -324,9 +324,309 @@ def draw_lna_input(core, devices):
     raise NotImplementedError('lna_input floorplan')
 
 
+# Build one active of equal fingers, each strip lifted to its own net and every gate on one net
+def finger_block(core, device, strips, gate=None):
+    fingers = len(strips) - 1
+    cell = core.pcell(device.model.replace('sg13_lv_', ''), w=microns(device.w // device.ng * fingers),
+                      l=microns(device.l), ng=fingers)
+    block = Block()
+    block.cells.append((cell, pya.Trans()))
+    active = cell.bbox_per_layer(core.index['Activ'])
+    gates = core.boxes(cell, 'GatPoly')
+    metal = core.boxes(cell, 'Metal1')
+
+    # Lift each strip to a Metal2 pin at its lower end
+    for net, strip in zip(strips, metal):
+        centre = (strip.left + strip.right) // 2
+        bottom = min(strip.bottom, strip.top - 450)
+        block.add('Metal1', centre - 105, bottom, centre + 105, bottom + 450)
+        block.add('Via1', centre - 95, bottom + 50, centre + 95, bottom + 240)
+        block.pin(net, centre, 200, 'Metal2', bottom + 290)
+
+    # Strap the gates above the active area, all but end dummies on a net of their own
+    gate = gate or device.nodes[1]
+    loose = [number for number in {0, fingers - 1} if strips[number] == strips[number + 1] != gate]
+    poly_top = max(box.top for box in gates)
+    contact = snap(max(poly_top + 70, active.top + 140, max(box.top for box in metal) + 200))
+    via_x = -550
+    low = gates[1].left if 0 in loose else via_x - 150
+    high = gates[-2].right if fingers - 1 in loose else gates[-1].right
+    positions = list(range(low + 70, high - 159, 340))
+    block.add('GatPoly', low, poly_top - 30, max(high, positions[-1] + 230), contact + 230)
+    for x in positions:
+        block.add('Cont', x, contact, x + 160, contact + 160)
+    block.add('Metal1', via_x - 155, contact, positions[-1] + 210, contact + 160)
+    block.add('Metal1', via_x - 155, contact - 75, via_x + 155, contact + 235)
+    block.add('Via1', via_x - 95, contact - 15, via_x + 95, contact + 175)
+
+    # Tie each end dummy's gate below the active area to its outer strip
+    for number in loose:
+        box = gates[number]
+        strip = metal[0 if number == 0 else -1]
+        centre = (box.left + box.right) // 2
+        outer = (strip.left + strip.right) // 2
+        block.add('GatPoly', min(box.left, centre - 150), box.bottom - 350, max(box.right, centre + 150), box.bottom + 30)
+        block.add('Cont', centre - 80, box.bottom - 280, centre + 80, box.bottom - 120)
+        block.add('Metal1', min(outer, centre) - 130, box.bottom - 280, max(outer, centre) + 130, box.bottom - 120)
+        block.add('Metal1', outer - 105, box.bottom - 280, outer + 105, strip.bottom + 450)
+    block.pin(gate, via_x, 200, 'Metal2', contact + 225)
+    return block.finish(300, 500, 300)
+
+
+# Build a resistor along y, its lower end lifted at the left and its upper end at the right
+def resistor_column(core, device):
+    cell = core.pcell('rppd', w=microns(device.w), l=microns(device.l))
+    block = Block()
+    block.cells.append((cell, pya.Trans()))
+    ends = sorted(core.boxes(cell, 'Metal1'), key=lambda box: box.bottom)
+    for net, end, x in zip(device.nodes, ends, (ends[0].left + 145, ends[0].right - 145)):
+        y = (end.bottom + end.top) // 2
+        block.add('Via1', x - 95, y - 95, x + 95, y + 95)
+        block.pin(net, x, 200, 'Metal2', y + 145)
+    return block.finish(500, 600, 500)
+
+
+# Copy a device with every terminal on one net
+def dummy(device, net):
+    return Device(device.name + '_dummy', device.model, [net] * len(device.nodes),
+                  {'w': microns(device.w // device.ng), 'l': microns(device.l)})
+
+
+# List the strip nets of an array: end dummy, two fingers a letter about shared sources, end dummy
+def units(pattern, nets, source):
+    strips = [source, source]
+    for letter in pattern:
+        strips += [nets[letter], source]
+    return strips + [source]
+
+
+# Stack named tracks from the bottom of a channel, nets on one line sharing a track
+def track_levels(tracks, bottom):
+    levels, y = {}, bottom + TRACK_GAP
+    for line in tracks:
+        height = POWER_TRACK if line in POWER_NETS else SIGNAL_TRACK
+        for net in line.split():
+            levels[net] = (y, y + height)
+        y += height + TRACK_GAP
+    return levels, y
+
+
+# Drop the pins of a row onto the tracks of its channel, and run each track across its pins
+def channel(core, name, levels, pins, reach):
+    spans = {net: list(xs) for net, xs in reach.items() if net in levels}
+    for net, x, width, layer, top in pins:
+        if net not in levels:
+            raise RuntimeError(f'{name}: no track for {net}')
+        y0, y1 = levels[net]
+        half = width // 2
+        if layer == 'Metal2':
+            core.rect(layer, x - half, y0, x + half, top)
+            core.vias('Via2', x - half, y0, x + half, y1)
+        else:
+            core.rect(layer, x - half, min(y0, (y0 + y1) // 2 - 630), x + half, top)
+            core.stack(layer, x - half, y0, x + half, y1)
+        spans.setdefault(net, []).extend((x - half, x + half))
+
+    # Run each net's track across its pins and spines, apart from the nets sharing its level
+    ends = {}
+    for net, xs in spans.items():
+        left, right = min(xs) - 300, max(xs) + 300
+        core.rect('Metal3', left, levels[net][0], right, levels[net][1])
+        for other, (low, high) in ends.items():
+            if levels[other] == levels[net] and left < high + 500 and low < right + 500:
+                raise RuntimeError(f'{name}: {net} overlaps {other} on one track')
+        ends[net] = (left, right)
+    unused = set(levels) - set(spans)
+    if unused:
+        raise RuntimeError(f'{name}: tracks without pins: {sorted(unused)}')
+
+
+# Metal4 spine of each net that leaves its channel, x in um
+SPINES = {
+    'gain_target': 117.5,
+    'gtaila': 90,
+    'gtailb': 94.5,
+    'taila': 54,
+    'tailb': 56.5,
+    'target': 48.5,
+    'ttaila': 128.5,
+    'ttailb': 133.5,
+    'gtdiode': 122.5,
+    'tdiode': 73.5,
+    'sourcea': 50.5,
+    'sourceb': 60.5,
+    'cg_drain': 35.5,
+    'cg_source': 45,
+    'gain_drain': 86,
+    'tail_drain': 138,
+    'tail_target': 140,
+    'degen': 120,
+    'vgs_node': 162,
+    'gpull': 65.5,
+    'pull': 28.5,
+    'tpull': 101.5,
+    'disable': 131.5,
+    'en': 146,
+    'idle': 136,
+    'pcore': 96.5,
+    'vgs_error': 126,
+    'vgs_zero': 58.35,
+    'vbbuf': 235.73,
+    'gsink': 62.5,
+    'sink': 17,
+    'tsink': 84,
+    'ttdiode': 118,
+    'vgs_mirror': 152,
+    'cg_feed': 60.5,
+    'vbcg': 113.05,
+    'vbgain': 149.93,
+    'vbsink': 186.63,
+    'vbdet': 211.03,
+    'ncore': 88.5,
+}
+
+
 # Draw the bias block
 def draw_bias(core, devices):
-    raise NotImplementedError('bias floorplan')
+    def array(name, strips, gate=None):
+        return finger_block(core, devices[name], strips, gate)
+
+    def plain(name, fingers=None):
+        drain, _, source = devices[name].nodes[:3]
+        return array(name, [drain if i % 2 else source for i in range((fingers or devices[name].ng) + 1)])
+
+    # Servo input pair in ABBA pieces between dummies
+    def quad(first, second):
+        end = finger_block(core, dummy(devices[first], 'vss'), ['vss', 'vss'])
+        return [end, plain(first, 4), plain(second, 4), plain(second, 4), plain(first, 4), end]
+
+    def resistors(names):
+        return [resistor_block(core, devices[name]) for name in names]
+
+    # Feeds off pcore, two rows in point symmetry
+    feeds = {'C': 'cg_feed', 'G': 'gtdiode', 'r': 'ncore', 'p': 'pcore', 'v': 'vgs_error',
+             't': 'tdiode', 'f': 'vbgain', 's': 'vbsink', 'l': 'idle', 'd': 'vbdet'}
+    feed_row = 'CGCrCpCvCtCfCsCl' + 'CrCpCvCGCtCfCsCG'
+    mirror_row = feed_row[::-1].replace('l', 'd')
+
+    # Long NMOS diodes and their copies, each diode in the middle
+    tail_nets = {'d': 'tdiode', 's': 'target', 'a': 'taila', 'b': 'tailb', 'g': 'gtaila',
+                 'h': 'gtailb', 'x': 'ttaila', 'y': 'ttailb'}
+
+    # Resistor strings with the drain resistor that they match
+    unit_end = resistor_column(core, dummy(devices['XRt1'], 'vss'))
+
+    def string(*names):
+        return [unit_end] + [resistor_column(core, devices[name]) for name in names] + [unit_end]
+
+    rows = [
+        ('long diodes', 'nmos', [
+            array('XMtdiode', units('agxsbhyddyhbsxga', tail_nets, 'vss')),
+            array('XMgtdiode', units('sdds', {'s': 'gain_target', 'd': 'gtdiode'}, 'vss')),
+        ], ['vss', 'tdiode', 'target', 'taila', 'tailb', 'gtaila', 'gtailb', 'ttaila', 'ttailb',
+            'gtdiode', 'gain_target']),
+        ('resistors', None,
+         string('XRt1', 'XRt2', 'XRt3', 'XRt4', 'XRt5', 'XRt6', 'XRd1') +
+         [resistor_column(core, devices['XRcgloss'])] + resistors(['XRsplit']) +
+         string('XRgt1', 'XRgt2', 'XRgt3', 'XRgd') + resistors(['XRgsplit', 'XRdegen']) +
+         string('XRtt1', 'XRtt2', 'XRtt3', 'XRtd') + resistors(['XRtsplit', 'XRvgs']),
+         ['vss', 'vdd', 't1 t3 t5 gt1 tt1', 't2 t4 gt2 tt2', 'target', 'cg_drain', 'gain_target', 'gain_drain',
+          'tail_target', 'tail_drain', 'cg_source', 'degen', 'sourcea', 'sourceb', 'gtaila', 'gtailb',
+          'ttaila', 'ttailb', 'vgs_node']),
+        ('servo inputs', 'nmos',
+         quad('XMina', 'XMinb') + [plain('XMena'), plain('XMenb')] + quad('XMgina', 'XMginb') +
+         quad('XMtina', 'XMtinb') + [plain('XMkick'), plain('XMinvn')] + resistors(['XRzero', 'XRbuf']),
+         ['vss', 'vdd', 'sourcea', 'sourceb', 'cg_drain', 'target', 'pull', 'taila', 'tailb', 'en',
+          'gtaila', 'gtailb', 'gain_drain', 'gain_target', 'gpull', 'ttaila', 'ttailb', 'tail_drain',
+          'tail_target', 'tpull', 'pcore', 'idle', 'disable', 'vgs_error', 'vgs_zero', 'vbbuf']),
+        ('mirrors and replicas', 'nmos', [
+            array('XMdown', ['sink', 'sink', 'vss'] + ['vbcg', 'vss'] * 4 + ['vss']),
+            plain('XMcgreplica'), plain('XMcgdiode'), plain('XMcgdump'), plain('XMcgoff'),
+            array('XMgdown', ['gsink', 'gsink', 'vss', 'vbgain', 'vbgain']), plain('XMgainreplica'),
+            array('XMtdown', ['tsink', 'tsink', 'vss', 'vbsink', 'vbsink']),
+            plain('XMfreplica'), plain('XMsinkreplica'),
+            array('XMttdiode', ['vss', 'vss', 'tail_target', 'vss', 'ttdiode', 'vss', 'ttdiode', 'vss',
+                                'tail_target', 'vss', 'vbbuf', 'vbbuf']),
+            plain('XMdetreplica'), plain('XMvsense'), plain('XMvgain'),
+        ], ['vss', 'sink', 'vbcg', 'cg_drain', 'cg_source', 'cg_dump', 'cg_feed', 'disable', 'gsink', 'vbgain',
+            'gain_drain', 'tsink', 'vbsink', 'tail_drain', 'tail_source', 'vbbuf', 'ttdiode', 'tail_target',
+            'vbdet', 'vgs_error', 'vgs_node', 'vgs_mirror']),
+        ('constant gm', 'nmos', [
+            array('XMcwide', units('C' * 32, {'C': 'pcore'}, 'nwide')),
+            array('XMcref', units('CCCC', {'C': 'ncore'}, 'nref')),
+            array('XMwide', units('W' * 16, {'W': 'nwide'}, 'degen')),
+            array('XMref', units('RSR', {'R': 'nref', 'S': 'idle'}, 'vss')),
+            array('XMwide', units('W' * 16, {'W': 'nwide'}, 'degen')),
+            array('XMcref', units('CCCC', {'C': 'ncore'}, 'nref')),
+            array('XMcwide', units('C' * 32, {'C': 'pcore'}, 'nwide')),
+        ], ['vss', 'degen', 'nwide', 'nref', 'ncore', 'pcore', 'idle']),
+        ('servo loads', 'pmos', [
+            array('XMpull', units('pttppttp', {'p': 'pull', 't': 'sink'}, 'vdd')),
+            array('XMgpull', units('pttppttp', {'p': 'gpull', 't': 'gsink'}, 'vdd')),
+            array('XMtpull', units('pttppttp', {'p': 'tpull', 't': 'tsink'}, 'vdd')),
+            array('XMvdiode', units('TVTDTGTVdVTGTDTVT', {'T': 'ttdiode', 'V': 'vgs_node', 'D': 'vgs_mirror',
+                                                          'G': 'gtdiode', 'd': 'vbdet'}, 'vdd')),
+        ], ['vdd', 'pull', 'sink', 'gpull', 'gsink', 'tpull', 'tsink', 'vgs_mirror', 'vgs_node', 'gtdiode',
+            'vbdet', 'ttdiode']),
+        ('feeds', 'pmos', [array('XMcgfeed', units(feed_row, feeds, 'vdd'))],
+         ['vdd', 'pcore', 'cg_feed', 'gtdiode', 'ncore', 'vgs_error', 'tdiode', 'vbgain', 'vbsink', 'idle']),
+        ('mirrored feeds', 'pmos', [array('XMcgfeed', units(mirror_row, feeds, 'vdd')),
+                                    plain('XMcgswitch'), plain('XMinvp'), plain('XMbleed')],
+         ['vdd', 'pcore', 'cg_feed', 'gtdiode', 'ncore', 'vgs_error', 'tdiode', 'vbgain', 'vbsink', 'vbdet',
+          'vbcg', 'disable', 'en', 'idle', 'vss']),
+        ('capacitors', None,
+         [capacitor_block(core, devices[name]) for name in ('XCcomp', 'XCcg', 'XCgain', 'XCsink', 'XCdet', 'XCbuf')],
+         ['vss', 'vgs_zero', 'vbcg', 'vbgain', 'vbsink', 'vbdet', 'vbbuf']),
+    ]
+
+    # Place the rows bottom up, each above its channel, MOS rows under their tie strips
+    left = 2 * POWER_SPINE + 3 * SPINE_GAP
+    edge = left + max(sum(block.width + ROW_GAP for block in row[2]) for row in rows) + 2 * SPINE_GAP + 2 * POWER_SPINE
+    spines = [(net, x, x + POWER_SPINE) for net, xs in (
+        ('vss', (SPINE_GAP, edge - SPINE_GAP - POWER_SPINE)),
+        ('vdd', (2 * SPINE_GAP + POWER_SPINE, edge - 2 * SPINE_GAP - 2 * POWER_SPINE))) for x in xs]
+    spines += [(net, snap(x * 1000) - SIGNAL_SPINE // 2, snap(x * 1000) + SIGNAL_SPINE // 2) for net, x in SPINES.items()]
+    reach = {}
+    for net, x0, x1 in spines:
+        reach.setdefault(net, []).extend((x0, x1))
+    y, channels, wells = 0, [], []
+    for name, kind, blocks, tracks in rows:
+        levels, y = track_levels(tracks, y)
+        y += ROW_GAP
+        x, top, pins = left, y, []
+        for block in blocks:
+            pins += core.place(block, x, y)
+            x += block.width + ROW_GAP
+            top = max(top, y + block.height)
+        if kind:
+            top = tie_strip(core, kind == 'pmos', 'vdd' if kind == 'pmos' else 'vss', left, x - ROW_GAP, y, top, pins)
+        if kind == 'pmos':
+            wells.append((y, top, x - ROW_GAP))
+        channel(core, name, levels, pins, reach)
+        channels.append(levels)
+        y = top + ROW_GAP
+
+    # Keep the PMOS rows and the channels between them in one well
+    core.rect('NWell', left - 1300, wells[0][0], max(well[2] for well in wells) + 1300, wells[-1][1])
+
+    # Run each spine over the tracks of its net
+    for net, x0, x1 in spines:
+        found = [levels[net] for levels in channels if net in levels]
+        core.rect('Metal4', x0, found[0][0], x1, found[-1][1])
+        for y0, y1 in found:
+            core.vias('Via3', x0, y0, x1, y1)
+
+    # Label the supplies and en at the left edge, the outputs at the right edge
+    for net, x0, x1 in spines[0], spines[2]:
+        y0, y1 = next(levels[net] for levels in channels if net in levels)
+        core.label(net, 'Metal4', x0, y0, x1, y1)
+    y0, y1 = next(levels['en'] for levels in channels if 'en' in levels)
+    core.rect('Metal3', 0, y0, reach['en'][0], y1)
+    core.label('en', 'Metal3', 0, y0, 1000, y1)
+    for net in ('vbcg', 'vbgain', 'vbbuf', 'vbsink', 'vbdet'):
+        y0, y1 = channels[-1][net]
+        core.rect('Metal3', reach[net][0], y0, edge, y1)
+        core.label(net, 'Metal3', edge - 1000, y0, edge, y1)
 
 
 def build(cell_name, netlist, output):
