@@ -432,6 +432,7 @@ def channel(core, name, levels, pins, reach):
     for net, xs in spans.items():
         left, right = min(xs) - 300, max(xs) + 300
         core.rect('Metal3', left, levels[net][0], right, levels[net][1])
+        print('SPAN', name.replace(' ', '_'), net, left, right)
         for other, (low, high) in ends.items():
             if levels[other] == levels[net] and left < high + 500 and low < right + 500:
                 raise RuntimeError(f'{name}: {net} overlaps {other} on one track')
@@ -447,7 +448,7 @@ SPINES = {
     'gtaila': 90,
     'gtailb': 94.5,
     'taila': 54,
-    'tailb': 56.5,
+    'tailb': 58.5,
     'target': 48.5,
     'ttaila': 128.5,
     'ttailb': 133.5,
@@ -458,30 +459,30 @@ SPINES = {
     'cg_drain': 35.5,
     'cg_source': 45,
     'gain_drain': 86,
-    'tail_drain': 138,
-    'tail_target': 140,
+    'tail_drain': 115,
+    'tail_target': 138,
     'degen': 120,
     'vgs_node': 162,
     'gpull': 65.5,
     'pull': 28.5,
     'tpull': 101.5,
     'disable': 131.5,
-    'en': 146,
+    'en': 145.5,
     'idle': 136,
     'pcore': 96.5,
     'vgs_error': 126,
-    'vgs_zero': 58.35,
-    'vbbuf': 235.73,
-    'gsink': 62.5,
+    'vbbuf': 148,
+    'vgs_zero': 160,
+    'gsink': 62,
     'sink': 17,
     'tsink': 84,
     'ttdiode': 118,
-    'vgs_mirror': 152,
-    'cg_feed': 60.5,
-    'vbcg': 113.05,
-    'vbgain': 149.93,
-    'vbsink': 186.63,
-    'vbdet': 211.03,
+    'vgs_mirror': 151,
+    'cg_feed': 60,
+    'vbcg': 110,
+    'vbdet': 129,
+    'vbgain': 78,
+    'vbsink': 98.5,
     'ncore': 88.5,
 }
 
@@ -500,18 +501,22 @@ def draw_bias(core, devices):
         end = finger_block(core, dummy(devices[first], 'vss'), ['vss', 'vss'])
         return [end, plain(first, 4), plain(second, 4), plain(second, 4), plain(first, 4), end]
 
-    def resistors(names):
+    def resistors(*names):
         return [resistor_block(core, devices[name]) for name in names]
 
     # Feeds off pcore, two rows in point symmetry
     feeds = {'C': 'cg_feed', 'G': 'gtdiode', 'r': 'ncore', 'p': 'pcore', 'v': 'vgs_error',
              't': 'tdiode', 'f': 'vbgain', 's': 'vbsink', 'l': 'idle', 'd': 'vbdet'}
     feed_row = 'CGCrCpCvCtCfCsCl' + 'CrCpCvCGCtCfCsCG'
-    mirror_row = feed_row[::-1].replace('l', 'd')
 
     # Long NMOS diodes and their copies, each diode in the middle
     tail_nets = {'d': 'tdiode', 's': 'target', 'a': 'taila', 'b': 'tailb', 'g': 'gtaila',
                  'h': 'gtailb', 'x': 'ttaila', 'y': 'ttailb'}
+
+    # Constant-gm pair in common centroid between halves of the cascodes
+    cascode = array('XMcwide', units('C' * 32, {'C': 'pcore'}, 'nwide'))
+    reference = array('XMcref', units('CCCC', {'C': 'ncore'}, 'nref'))
+    wide = array('XMwide', units('W' * 16, {'W': 'nwide'}, 'degen'))
 
     # Resistor strings with the drain resistor that they match
     unit_end = resistor_column(core, dummy(devices['XRt1'], 'vss'))
@@ -520,68 +525,62 @@ def draw_bias(core, devices):
         return [unit_end] + [resistor_column(core, devices[name]) for name in names] + [unit_end]
 
     rows = [
-        ('long diodes', 'nmos', [
-            array('XMtdiode', units('agxsbhyddyhbsxga', tail_nets, 'vss')),
-            array('XMgtdiode', units('sdds', {'s': 'gain_target', 'd': 'gtdiode'}, 'vss')),
-        ], ['vss', 'tdiode', 'target', 'taila', 'tailb', 'gtaila', 'gtailb', 'ttaila', 'ttailb',
-            'gtdiode', 'gain_target']),
+        ('long diodes', 'nmos',
+         ['vss', 'tdiode gain_target', 'taila', 'gtaila', 'ttaila', 'target', 'tailb gtdiode', 'gtailb', 'ttailb'],
+         [array('XMtdiode', units('agxsbhyddyhbsxga', tail_nets, 'vss')),
+          array('XMgtdiode', units('sdds', {'s': 'gain_target', 'd': 'gtdiode'}, 'vss'))]),
         ('resistors', None,
+         ['vss', 'vdd', 't1 t3 t5 cg_drain cg_source sourcea gt1 gain_target degen ttaila',
+          't2 t4 target sourceb gain_drain tail_drain vgs_node', 'gt2 gtailb ttailb', 'gtaila tail_target',
+          'tt1', 'tt2'],
          string('XRt1', 'XRt2', 'XRt3', 'XRt4', 'XRt5', 'XRt6', 'XRd1') +
-         [resistor_column(core, devices['XRcgloss'])] + resistors(['XRsplit']) +
-         string('XRgt1', 'XRgt2', 'XRgt3', 'XRgd') + resistors(['XRgsplit', 'XRdegen']) +
-         string('XRtt1', 'XRtt2', 'XRtt3', 'XRtd') + resistors(['XRtsplit', 'XRvgs']),
-         ['vss', 'vdd', 't1 t3 t5 gt1 tt1', 't2 t4 gt2 tt2', 'target', 'cg_drain', 'gain_target', 'gain_drain',
-          'tail_target', 'tail_drain', 'cg_source', 'degen', 'sourcea', 'sourceb', 'gtaila', 'gtailb',
-          'ttaila', 'ttailb', 'vgs_node']),
+         [resistor_column(core, devices['XRcgloss'])] + resistors('XRsplit') +
+         string('XRgt1', 'XRgt2', 'XRgt3', 'XRgd') + resistors('XRgsplit', 'XRdegen') +
+         string('XRtt1', 'XRtt2', 'XRtt3', 'XRtd') + resistors('XRtsplit', 'XRvgs')),
         ('servo inputs', 'nmos',
+         ['vss', 'vdd', 'en vgs_zero', 'cg_drain taila tailb gpull pcore', 'sourcea gain_drain tpull idle',
+          'target gtaila tail_drain vbbuf', 'sourceb gain_target vgs_error', 'pull gtailb ttaila', 'tail_target',
+          'ttailb', 'disable'],
          quad('XMina', 'XMinb') + [plain('XMena'), plain('XMenb')] + quad('XMgina', 'XMginb') +
-         quad('XMtina', 'XMtinb') + [plain('XMkick'), plain('XMinvn')] + resistors(['XRzero', 'XRbuf']),
-         ['vss', 'vdd', 'sourcea', 'sourceb', 'cg_drain', 'target', 'pull', 'taila', 'tailb', 'en',
-          'gtaila', 'gtailb', 'gain_drain', 'gain_target', 'gpull', 'ttaila', 'ttailb', 'tail_drain',
-          'tail_target', 'tpull', 'pcore', 'idle', 'disable', 'vgs_error', 'vgs_zero', 'vbbuf']),
-        ('mirrors and replicas', 'nmos', [
-            array('XMdown', ['sink', 'sink', 'vss'] + ['vbcg', 'vss'] * 4 + ['vss']),
-            plain('XMcgreplica'), plain('XMcgdiode'), plain('XMcgdump'), plain('XMcgoff'),
-            array('XMgdown', ['gsink', 'gsink', 'vss', 'vbgain', 'vbgain']), plain('XMgainreplica'),
-            array('XMtdown', ['tsink', 'tsink', 'vss', 'vbsink', 'vbsink']),
-            plain('XMfreplica'), plain('XMsinkreplica'),
-            array('XMttdiode', ['vss', 'vss', 'tail_target', 'vss', 'ttdiode', 'vss', 'ttdiode', 'vss',
-                                'tail_target', 'vss', 'vbbuf', 'vbbuf']),
-            plain('XMdetreplica'), plain('XMvsense'), plain('XMvgain'),
-        ], ['vss', 'sink', 'vbcg', 'cg_drain', 'cg_source', 'cg_dump', 'cg_feed', 'disable', 'gsink', 'vbgain',
-            'gain_drain', 'tsink', 'vbsink', 'tail_drain', 'tail_source', 'vbbuf', 'ttdiode', 'tail_target',
-            'vbdet', 'vgs_error', 'vgs_node', 'vgs_mirror']),
-        ('constant gm', 'nmos', [
-            array('XMcwide', units('C' * 32, {'C': 'pcore'}, 'nwide')),
-            array('XMcref', units('CCCC', {'C': 'ncore'}, 'nref')),
-            array('XMwide', units('W' * 16, {'W': 'nwide'}, 'degen')),
-            array('XMref', units('RSR', {'R': 'nref', 'S': 'idle'}, 'vss')),
-            array('XMwide', units('W' * 16, {'W': 'nwide'}, 'degen')),
-            array('XMcref', units('CCCC', {'C': 'ncore'}, 'nref')),
-            array('XMcwide', units('C' * 32, {'C': 'pcore'}, 'nwide')),
-        ], ['vss', 'degen', 'nwide', 'nref', 'ncore', 'pcore', 'idle']),
-        ('servo loads', 'pmos', [
-            array('XMpull', units('pttppttp', {'p': 'pull', 't': 'sink'}, 'vdd')),
-            array('XMgpull', units('pttppttp', {'p': 'gpull', 't': 'gsink'}, 'vdd')),
-            array('XMtpull', units('pttppttp', {'p': 'tpull', 't': 'tsink'}, 'vdd')),
-            array('XMvdiode', units('TVTDTGTVdVTGTDTVT', {'T': 'ttdiode', 'V': 'vgs_node', 'D': 'vgs_mirror',
-                                                          'G': 'gtdiode', 'd': 'vbdet'}, 'vdd')),
-        ], ['vdd', 'pull', 'sink', 'gpull', 'gsink', 'tpull', 'tsink', 'vgs_mirror', 'vgs_node', 'gtdiode',
-            'vbdet', 'ttdiode']),
-        ('feeds', 'pmos', [array('XMcgfeed', units(feed_row, feeds, 'vdd'))],
-         ['vdd', 'pcore', 'cg_feed', 'gtdiode', 'ncore', 'vgs_error', 'tdiode', 'vbgain', 'vbsink', 'idle']),
-        ('mirrored feeds', 'pmos', [array('XMcgfeed', units(mirror_row, feeds, 'vdd')),
-                                    plain('XMcgswitch'), plain('XMinvp'), plain('XMbleed')],
-         ['vdd', 'pcore', 'cg_feed', 'gtdiode', 'ncore', 'vgs_error', 'tdiode', 'vbgain', 'vbsink', 'vbdet',
-          'vbcg', 'disable', 'en', 'idle', 'vss']),
+         quad('XMtina', 'XMtinb') + [plain('XMkick'), plain('XMinvn')] + resistors('XRzero', 'XRbuf')),
+        ('mirrors and replicas', 'nmos',
+         ['vss', 'sink cg_drain cg_dump vbgain tsink vbsink ttdiode vgs_mirror', 'vbcg tail_target vgs_node',
+          'cg_source disable', 'cg_feed gain_drain vbbuf', 'gsink tail_source vgs_error', 'tail_drain vbdet'],
+         [array('XMdown', ['sink', 'sink', 'vss'] + ['vbcg', 'vss'] * 4 + ['vss']),
+          plain('XMcgreplica'), plain('XMcgdiode'), plain('XMcgdump'), plain('XMcgoff'),
+          array('XMgdown', ['gsink', 'gsink', 'vss', 'vbgain', 'vbgain']), plain('XMgainreplica'),
+          array('XMtdown', ['tsink', 'tsink', 'vss', 'vbsink', 'vbsink']),
+          plain('XMfreplica'), plain('XMsinkreplica'),
+          array('XMttdiode', ['vss', 'vss', 'tail_target', 'vss', 'ttdiode', 'vss', 'ttdiode', 'vss',
+                              'tail_target', 'vss', 'vbbuf', 'vbbuf']),
+          plain('XMdetreplica'), plain('XMvsense'), plain('XMvgain')]),
+        ('constant gm', 'nmos',
+         ['vss', 'ncore', 'nwide', 'pcore', 'nref', 'degen', 'idle'],
+         [cascode, reference, wide, array('XMref', units('RSR', {'R': 'nref', 'S': 'idle'}, 'vss')),
+          wide, reference, cascode]),
+        ('servo loads', 'pmos',
+         ['vdd', 'pull gpull tsink vgs_mirror', 'sink gsink tpull vgs_node', 'ttdiode', 'gtdiode', 'vbdet'],
+         [array('XMpull', units('pttppttp', {'p': 'pull', 't': 'sink'}, 'vdd')),
+          array('XMgpull', units('pttppttp', {'p': 'gpull', 't': 'gsink'}, 'vdd')),
+          array('XMtpull', units('pttppttp', {'p': 'tpull', 't': 'tsink'}, 'vdd')),
+          array('XMvdiode', units('TVTDTGTVdVTGTDTVT', {'T': 'ttdiode', 'V': 'vgs_node', 'D': 'vgs_mirror',
+                                                        'G': 'gtdiode', 'd': 'vbdet'}, 'vdd'))]),
+        ('feeds', 'pmos',
+         ['vdd', 'pcore', 'cg_feed', 'gtdiode', 'ncore', 'vgs_error', 'tdiode', 'vbgain', 'vbsink', 'idle'],
+         [array('XMcgfeed', units(feed_row, feeds, 'vdd'))]),
+        ('mirrored feeds', 'pmos',
+         ['vss', 'vdd', 'pcore en', 'gtdiode', 'cg_feed', 'vbsink vbcg', 'vbgain disable', 'tdiode idle',
+          'vgs_error', 'ncore', 'vbdet'],
+         [array('XMcgfeed', units(feed_row[::-1].replace('l', 'd'), feeds, 'vdd')),
+          plain('XMcgswitch'), plain('XMinvp'), plain('XMbleed')]),
         ('capacitors', None,
-         [capacitor_block(core, devices[name]) for name in ('XCcomp', 'XCcg', 'XCgain', 'XCsink', 'XCdet', 'XCbuf')],
-         ['vss', 'vgs_zero', 'vbcg', 'vbgain', 'vbsink', 'vbdet', 'vbbuf']),
+         ['vss', 'vbcg', 'vbgain', 'vbsink', 'vbdet', 'vbbuf', 'vgs_zero'],
+         [capacitor_block(core, devices[name]) for name in ('XCcg', 'XCgain', 'XCsink', 'XCdet', 'XCbuf', 'XCcomp')]),
     ]
 
     # Place the rows bottom up, each above its channel, MOS rows under their tie strips
     left = 2 * POWER_SPINE + 3 * SPINE_GAP
-    edge = left + max(sum(block.width + ROW_GAP for block in row[2]) for row in rows) + 2 * SPINE_GAP + 2 * POWER_SPINE
+    edge = left + max(sum(block.width + ROW_GAP for block in row[3]) for row in rows) + 2 * SPINE_GAP + 2 * POWER_SPINE
     spines = [(net, x, x + POWER_SPINE) for net, xs in (
         ('vss', (SPINE_GAP, edge - SPINE_GAP - POWER_SPINE)),
         ('vdd', (2 * SPINE_GAP + POWER_SPINE, edge - 2 * SPINE_GAP - 2 * POWER_SPINE))) for x in xs]
@@ -589,8 +588,10 @@ def draw_bias(core, devices):
     reach = {}
     for net, x0, x1 in spines:
         reach.setdefault(net, []).extend((x0, x1))
-    y, channels, wells = 0, [], []
-    for name, kind, blocks, tracks in rows:
+    ports = {'servo inputs': {'en': 300},
+             'capacitors': dict.fromkeys(('vbcg', 'vbgain', 'vbbuf', 'vbsink', 'vbdet'), edge - 300)}
+    y, channels, wells = 0, {}, []
+    for name, kind, tracks, blocks in rows:
         levels, y = track_levels(tracks, y)
         y += ROW_GAP
         x, top, pins = left, y, []
@@ -602,8 +603,14 @@ def draw_bias(core, devices):
             top = tie_strip(core, kind == 'pmos', 'vdd' if kind == 'pmos' else 'vss', left, x - ROW_GAP, y, top, pins)
         if kind == 'pmos':
             wells.append((y, top, x - ROW_GAP))
-        channel(core, name, levels, pins, reach)
-        channels.append(levels)
+        ends = {net: reach.get(net, []) + [end] for net, end in ports.get(name, {}).items()}
+        channel(core, name, levels, pins, {**reach, **ends})
+        print('ROW', name, (x - ROW_GAP - left) / 1000, 'y', y / 1000, (top - y) / 1000)
+        for net in sorted({p[0] for p in pins}):
+            xs = [p[1] for p in pins if p[0] == net]
+            print('   NET', net, min(xs)/1000, max(xs)/1000, len(xs))
+            if name == 'capacitors': print('CAPPIN', ' '.join(str(x / 1000) for x in xs))
+        channels[name] = levels
         y = top + ROW_GAP
 
     # Keep the PMOS rows and the channels between them in one well
@@ -611,22 +618,17 @@ def draw_bias(core, devices):
 
     # Run each spine over the tracks of its net
     for net, x0, x1 in spines:
-        found = [levels[net] for levels in channels if net in levels]
+        found = [levels[net] for levels in channels.values() if net in levels]
         core.rect('Metal4', x0, found[0][0], x1, found[-1][1])
         for y0, y1 in found:
             core.vias('Via3', x0, y0, x1, y1)
 
-    # Label the supplies and en at the left edge, the outputs at the right edge
+    # Label the supplies on their left spines, en and the outputs at the cell edge
     for net, x0, x1 in spines[0], spines[2]:
-        y0, y1 = next(levels[net] for levels in channels if net in levels)
-        core.label(net, 'Metal4', x0, y0, x1, y1)
-    y0, y1 = next(levels['en'] for levels in channels if 'en' in levels)
-    core.rect('Metal3', 0, y0, reach['en'][0], y1)
-    core.label('en', 'Metal3', 0, y0, 1000, y1)
-    for net in ('vbcg', 'vbgain', 'vbbuf', 'vbsink', 'vbdet'):
-        y0, y1 = channels[-1][net]
-        core.rect('Metal3', reach[net][0], y0, edge, y1)
-        core.label(net, 'Metal3', edge - 1000, y0, edge, y1)
+        core.label(net, 'Metal4', x0, channels['resistors'][net][0], x1, channels['resistors'][net][1])
+    for name, ends in ports.items():
+        for net, x in ends.items():
+            core.label(net, 'Metal3', x - 300, channels[name][net][0], x + 300, channels[name][net][1])
 
 
 def build(cell_name, netlist, output):
