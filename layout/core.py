@@ -442,51 +442,6 @@ def channel(core, name, levels, pins, reach):
         raise RuntimeError(f'{name}: tracks without pins: {sorted(unused)}')
 
 
-# Metal4 spine of each net that leaves its channel, x in um
-SPINES = {
-    'gain_target': 117.5,
-    'gtaila': 90,
-    'gtailb': 94.5,
-    'taila': 54,
-    'tailb': 58.5,
-    'target': 48.5,
-    'ttaila': 128.5,
-    'ttailb': 133.5,
-    'gtdiode': 122.5,
-    'tdiode': 73.5,
-    'sourcea': 50.5,
-    'sourceb': 60.5,
-    'cg_drain': 35.5,
-    'cg_source': 45,
-    'gain_drain': 86,
-    'tail_drain': 115,
-    'tail_target': 138,
-    'degen': 120,
-    'vgs_node': 162,
-    'gpull': 65.5,
-    'pull': 28.5,
-    'tpull': 101.5,
-    'disable': 131.5,
-    'en': 145.5,
-    'idle': 136,
-    'pcore': 96.5,
-    'vgs_error': 126,
-    'vbbuf': 148,
-    'vgs_zero': 160,
-    'gsink': 62,
-    'sink': 17,
-    'tsink': 84,
-    'ttdiode': 118,
-    'vgs_mirror': 151,
-    'cg_feed': 60,
-    'vbcg': 110,
-    'vbdet': 129,
-    'vbgain': 78,
-    'vbsink': 98.5,
-    'ncore': 88.5,
-}
-
-
 # Draw the bias block
 def draw_bias(core, devices):
     def array(name, strips, gate=None):
@@ -504,6 +459,11 @@ def draw_bias(core, devices):
     def resistors(*names):
         return [resistor_block(core, devices[name]) for name in names]
 
+    def spacer(width):
+        block = Block()
+        block.width, block.height = width, 0
+        return block
+
     # Feeds off pcore, two rows in point symmetry
     feeds = {'C': 'cg_feed', 'G': 'gtdiode', 'r': 'ncore', 'p': 'pcore', 'v': 'vgs_error',
              't': 'tdiode', 'f': 'vbgain', 's': 'vbsink', 'l': 'idle', 'd': 'vbdet'}
@@ -518,6 +478,15 @@ def draw_bias(core, devices):
     reference = array('XMcref', units('CCCC', {'C': 'ncore'}, 'nref'))
     wide = array('XMwide', units('W' * 16, {'W': 'nwide'}, 'degen'))
 
+    # Servo quads, each load array centred over its input pair
+    pairs = [quad('XMina', 'XMinb'), quad('XMgina', 'XMginb'), quad('XMtina', 'XMtinb')]
+    loads = [array(name, units('pttppttp', {'p': pull, 't': sink}, 'vdd'))
+             for name, pull, sink in (('XMpull', 'pull', 'sink'), ('XMgpull', 'gpull', 'gsink'), ('XMtpull', 'tpull', 'tsink'))]
+    switches = [plain('XMinvn'), plain('XMena'), plain('XMenb'), plain('XMkick')]
+    slack = sum(block.width + ROW_GAP for block in pairs[0]) - loads[0].width - 2 * ROW_GAP
+    inverter = plain('XMinvp')
+    lead = snap(sum(block.width + ROW_GAP for block in switches) + (slack - ROW_GAP) / 2) - inverter.width - ROW_GAP
+
     # Resistor strings with the drain resistor that they match
     unit_end = resistor_column(core, dummy(devices['XRt1'], 'vss'))
 
@@ -526,26 +495,22 @@ def draw_bias(core, devices):
 
     rows = [
         ('long diodes', 'nmos',
-         ['vss', 'tdiode gain_target', 'taila', 'gtaila', 'ttaila', 'target', 'tailb gtdiode', 'gtailb', 'ttailb'],
+         ['vss', 'tdiode gain_target', 'taila gtdiode', 'gtaila', 'ttaila', 'target', 'tailb', 'gtailb',
+          'ttailb'],
          [array('XMtdiode', units('agxsbhyddyhbsxga', tail_nets, 'vss')),
           array('XMgtdiode', units('sdds', {'s': 'gain_target', 'd': 'gtdiode'}, 'vss'))]),
         ('resistors', None,
-         ['vss', 'vdd', 't1 t3 t5 cg_drain cg_source sourcea gt1 gain_target degen ttaila',
-          't2 t4 target sourceb gain_drain tail_drain vgs_node', 'gt2 gtailb ttailb', 'gtaila tail_target',
-          'tt1', 'tt2'],
+         ['vss', 'vdd',
+          't1 t3 t5 cg_drain cg_source sourcea sourceb gt1 gain_target gain_drain gtaila gtailb degen ttailb vgs_node',
+          't2 t4 target gt2 tail_drain', 'ttaila', 'tail_target', 'tt1', 'tt2'],
          string('XRt1', 'XRt2', 'XRt3', 'XRt4', 'XRt5', 'XRt6', 'XRd1') +
          [resistor_column(core, devices['XRcgloss'])] + resistors('XRsplit') +
          string('XRgt1', 'XRgt2', 'XRgt3', 'XRgd') + resistors('XRgsplit', 'XRdegen') +
          string('XRtt1', 'XRtt2', 'XRtt3', 'XRtd') + resistors('XRtsplit', 'XRvgs')),
-        ('servo inputs', 'nmos',
-         ['vss', 'vdd', 'en vgs_zero', 'cg_drain taila tailb gpull pcore', 'sourcea gain_drain tpull idle',
-          'target gtaila tail_drain vbbuf', 'sourceb gain_target vgs_error', 'pull gtailb ttaila', 'tail_target',
-          'ttailb', 'disable'],
-         quad('XMina', 'XMinb') + [plain('XMena'), plain('XMenb')] + quad('XMgina', 'XMginb') +
-         quad('XMtina', 'XMtinb') + [plain('XMkick'), plain('XMinvn')] + resistors('XRzero', 'XRbuf')),
         ('mirrors and replicas', 'nmos',
-         ['vss', 'sink cg_drain cg_dump vbgain tsink vbsink ttdiode vgs_mirror', 'vbcg tail_target vgs_node',
-          'cg_source disable', 'cg_feed gain_drain vbbuf', 'gsink tail_source vgs_error', 'tail_drain vbdet'],
+         ['vss', 'sink vbcg vbgain tsink vbsink ttdiode vgs_error',
+          'cg_drain cg_dump gsink gain_drain vbbuf vbdet vgs_node',
+          'cg_source disable tail_source tail_target vgs_mirror', 'cg_feed tail_drain'],
          [array('XMdown', ['sink', 'sink', 'vss'] + ['vbcg', 'vss'] * 4 + ['vss']),
           plain('XMcgreplica'), plain('XMcgdiode'), plain('XMcgdump'), plain('XMcgoff'),
           array('XMgdown', ['gsink', 'gsink', 'vss', 'vbgain', 'vbgain']), plain('XMgainreplica'),
@@ -558,25 +523,40 @@ def draw_bias(core, devices):
          ['vss', 'ncore', 'nwide', 'pcore', 'nref', 'degen', 'idle'],
          [cascode, reference, wide, array('XMref', units('RSR', {'R': 'nref', 'S': 'idle'}, 'vss')),
           wide, reference, cascode]),
+        ('servo inputs', 'nmos',
+         ['vss', 'vdd', 'en idle tail_drain vbbuf', 'disable gain_drain ttaila vgs_error vgs_zero',
+          'taila pcore cg_drain gtaila tail_target', 'sourcea gain_target ttailb', 'tailb gtailb tpull',
+          'sourceb gpull', 'target', 'pull'],
+         switches + pairs[0] + pairs[1] + pairs[2] + resistors('XRzero', 'XRbuf')),
         ('servo loads', 'pmos',
-         ['vdd', 'pull gpull tsink vgs_mirror', 'sink gsink tpull vgs_node', 'ttdiode', 'gtdiode', 'vbdet'],
-         [array('XMpull', units('pttppttp', {'p': 'pull', 't': 'sink'}, 'vdd')),
-          array('XMgpull', units('pttppttp', {'p': 'gpull', 't': 'gsink'}, 'vdd')),
-          array('XMtpull', units('pttppttp', {'p': 'tpull', 't': 'tsink'}, 'vdd')),
+         ['vdd', 'en pull gsink tpull vgs_mirror', 'disable gpull ttdiode', 'sink tsink vgs_node', 'vbdet',
+          'gtdiode'],
+         [inverter, spacer(lead), loads[0], spacer(slack), loads[1], spacer(slack), loads[2],
           array('XMvdiode', units('TVTDTGTVdVTGTDTVT', {'T': 'ttdiode', 'V': 'vgs_node', 'D': 'vgs_mirror',
                                                         'G': 'gtdiode', 'd': 'vbdet'}, 'vdd'))]),
         ('feeds', 'pmos',
          ['vdd', 'pcore', 'cg_feed', 'gtdiode', 'ncore', 'vgs_error', 'tdiode', 'vbgain', 'vbsink', 'idle'],
          [array('XMcgfeed', units(feed_row, feeds, 'vdd'))]),
         ('mirrored feeds', 'pmos',
-         ['vss', 'vdd', 'pcore en', 'gtdiode', 'cg_feed', 'vbsink vbcg', 'vbgain disable', 'tdiode idle',
-          'vgs_error', 'ncore', 'vbdet'],
+         ['vss', 'vdd', 'pcore', 'gtdiode', 'cg_feed', 'vbsink idle', 'vbgain', 'tdiode', 'disable',
+          'vgs_error', 'vbcg', 'ncore', 'vbdet'],
          [array('XMcgfeed', units(feed_row[::-1].replace('l', 'd'), feeds, 'vdd')),
-          plain('XMcgswitch'), plain('XMinvp'), plain('XMbleed')]),
+          plain('XMcgswitch'), plain('XMbleed')]),
         ('capacitors', None,
-         ['vss', 'vbcg', 'vbgain', 'vbsink', 'vbdet', 'vbbuf', 'vgs_zero'],
+         ['vss', 'vbcg', 'vbgain', 'vbsink', 'vbbuf', 'vbdet', 'vgs_zero'],
          [capacitor_block(core, devices[name]) for name in ('XCcg', 'XCgain', 'XCsink', 'XCdet', 'XCbuf', 'XCcomp')]),
     ]
+
+    # Spine of each net that leaves its channel, x in um
+    spine_x = {
+        'en': 10.5, 'sink': 12.5, 'taila': 19, 'pcore': 22.5, 'cg_drain': 38, 'cg_source': 43, 'target': 45,
+        'pull': 47.5, 'tailb': 54, 'disable': 57, 'cg_feed': 60, 'sourcea': 62.5, 'vbcg': 68, 'gsink': 71,
+        'tdiode': 73.5, 'sourceb': 76, 'vbgain': 78, 'gpull': 86.5, 'ncore': 88.5, 'tsink': 91,
+        'gain_target': 93, 'gain_drain': 96, 'vbsink': 98, 'gtaila': 104, 'gtailb': 106.5, 'idle': 108.5,
+        'tail_drain': 116.5, 'degen': 122.5, 'ttailb': 125.5, 'tpull': 131, 'ttaila': 133, 'ttdiode': 135.5,
+        'tail_target': 143, 'vbbuf': 154, 'vgs_error': 156, 'vbdet': 159, 'gtdiode': 161.5,
+        'vgs_zero': 166.5, 'vgs_mirror': 174, 'vgs_node': 181.5,
+    }
 
     # Place the rows bottom up, each above its channel, MOS rows under their tie strips
     left = 2 * POWER_SPINE + 3 * SPINE_GAP
@@ -584,7 +564,7 @@ def draw_bias(core, devices):
     spines = [(net, x, x + POWER_SPINE) for net, xs in (
         ('vss', (SPINE_GAP, edge - SPINE_GAP - POWER_SPINE)),
         ('vdd', (2 * SPINE_GAP + POWER_SPINE, edge - 2 * SPINE_GAP - 2 * POWER_SPINE))) for x in xs]
-    spines += [(net, snap(x * 1000) - SIGNAL_SPINE // 2, snap(x * 1000) + SIGNAL_SPINE // 2) for net, x in SPINES.items()]
+    spines += [(net, snap(x * 1000) - SIGNAL_SPINE // 2, snap(x * 1000) + SIGNAL_SPINE // 2) for net, x in spine_x.items()]
     reach = {}
     for net, x0, x1 in spines:
         reach.setdefault(net, []).extend((x0, x1))
@@ -604,6 +584,9 @@ def draw_bias(core, devices):
         if kind == 'pmos':
             wells.append((y, top, x - ROW_GAP))
         ends = {net: reach.get(net, []) + [end] for net, end in ports.get(name, {}).items()}
+        if os.environ.get('BIAS_DEBUG'):
+            tracks = sorted({pin[0] for pin in pins}, key=lambda net: net not in POWER_NETS)
+            levels, _ = track_levels(tracks, levels['vss' if 'vss' in levels else 'vdd'][0] - TRACK_GAP)
         channel(core, name, levels, pins, {**reach, **ends})
         print('ROW', name, (x - ROW_GAP - left) / 1000, 'y', y / 1000, (top - y) / 1000)
         for net in sorted({p[0] for p in pins}):
