@@ -324,8 +324,8 @@ def draw_lna_input(core, devices):
     raise NotImplementedError('lna_input floorplan')
 
 
-# Build one active of equal fingers, each strip lifted to its own net and every gate on one net
-def finger_block(core, device, strips, gate=None):
+# Build one active of equal fingers, each strip lifted to a pin of its own net
+def finger_block(core, device, strips):
     fingers = len(strips) - 1
     cell = core.pcell(device.model.replace('sg13_lv_', ''), w=microns(device.w // device.ng * fingers),
                       l=microns(device.l), ng=fingers)
@@ -335,7 +335,7 @@ def finger_block(core, device, strips, gate=None):
     gates = core.boxes(cell, 'GatPoly')
     metal = core.boxes(cell, 'Metal1')
 
-    # Lift each strip to a Metal2 pin at its lower end
+    # Lift each strip at its lower end
     for net, strip in zip(strips, metal):
         centre = (strip.left + strip.right) // 2
         bottom = min(strip.bottom, strip.top - 450)
@@ -343,8 +343,10 @@ def finger_block(core, device, strips, gate=None):
         block.add('Via1', centre - 95, bottom + 50, centre + 95, bottom + 240)
         block.pin(net, centre, 200, 'Metal2', bottom + 290)
 
-    # Strap the gates above the active area, all but end dummies on a net of their own
-    gate = gate or device.nodes[1]
+    # Strap the gates above the active area
+    # LVS drops a dummy only when its gate is on its strips' net, so an end dummy off the gate net
+    # stays out of the strap and gets a tie of its own.
+    gate = device.nodes[1]
     loose = [number for number in {0, fingers - 1} if strips[number] == strips[number + 1] != gate]
     poly_top = max(box.top for box in gates)
     contact = snap(max(poly_top + 70, active.top + 140, max(box.top for box in metal) + 200))
@@ -358,18 +360,20 @@ def finger_block(core, device, strips, gate=None):
     block.add('Metal1', via_x - 155, contact, positions[-1] + 210, contact + 160)
     block.add('Metal1', via_x - 155, contact - 75, via_x + 155, contact + 235)
     block.add('Via1', via_x - 95, contact - 15, via_x + 95, contact + 175)
+    block.pin(gate, via_x, 200, 'Metal2', contact + 225)
 
-    # Tie each end dummy's gate below the active area to its outer strip
+    # Tie each loose dummy gate to its outer strip below the active area
     for number in loose:
         box = gates[number]
         strip = metal[0 if number == 0 else -1]
         centre = (box.left + box.right) // 2
         outer = (strip.left + strip.right) // 2
-        block.add('GatPoly', min(box.left, centre - 150), box.bottom - 350, max(box.right, centre + 150), box.bottom + 30)
+        block.add('GatPoly', min(box.left, centre - 150), box.bottom - 350,
+                  max(box.right, centre + 150), box.bottom + 30)
         block.add('Cont', centre - 80, box.bottom - 280, centre + 80, box.bottom - 120)
-        block.add('Metal1', min(outer, centre) - 130, box.bottom - 280, max(outer, centre) + 130, box.bottom - 120)
+        block.add('Metal1', min(outer, centre) - 130, box.bottom - 280,
+                  max(outer, centre) + 130, box.bottom - 120)
         block.add('Metal1', outer - 105, box.bottom - 280, outer + 105, strip.bottom + 450)
-    block.pin(gate, via_x, 200, 'Metal2', contact + 225)
     return block.finish(300, 500, 300)
 
 
@@ -386,13 +390,13 @@ def resistor_column(core, device):
     return block.finish(500, 600, 500)
 
 
-# Copy a device with every terminal on one net
+# Copy one finger of a device with every terminal on one net
 def dummy(device, net):
     return Device(device.name + '_dummy', device.model, [net] * len(device.nodes),
                   {'w': microns(device.w // device.ng), 'l': microns(device.l)})
 
 
-# List the strip nets of an array: end dummy, two fingers a letter about shared sources, end dummy
+# List the strip nets of an array: an end dummy, two fingers for each letter, an end dummy
 def units(pattern, nets, source):
     strips = [source, source]
     for letter in pattern:
@@ -400,7 +404,7 @@ def units(pattern, nets, source):
     return strips + [source]
 
 
-# Stack named tracks from the bottom of a channel, nets on one line sharing a track
+# Stack the tracks of a channel, the nets of one line sharing a track
 def track_levels(tracks, bottom):
     levels, y = {}, bottom + TRACK_GAP
     for line in tracks:
@@ -411,7 +415,7 @@ def track_levels(tracks, bottom):
     return levels, y
 
 
-# Drop the pins of a row onto the tracks of its channel, and run each track across its pins
+# Drop the pins of a row onto the tracks of its channel
 def channel(core, name, levels, pins, reach):
     spans = {net: list(xs) for net, xs in reach.items() if net in levels}
     for net, x, width, layer, top in pins:
@@ -427,34 +431,27 @@ def channel(core, name, levels, pins, reach):
             core.stack(layer, x - half, y0, x + half, y1)
         spans.setdefault(net, []).extend((x - half, x + half))
 
-    # Run each net's track across its pins and spines, apart from the nets sharing its level
+    # Run each track across its pins and spines
     ends = {}
     for net, xs in spans.items():
         left, right = min(xs) - 300, max(xs) + 300
         core.rect('Metal3', left, levels[net][0], right, levels[net][1])
-        print('SPAN', name.replace(' ', '_'), net, left, right)
         for other, (low, high) in ends.items():
             if levels[other] == levels[net] and left < high + 500 and low < right + 500:
                 raise RuntimeError(f'{name}: {net} overlaps {other} on one track')
         ends[net] = (left, right)
-    unused = set(levels) - set(spans)
-    if unused:
-        raise RuntimeError(f'{name}: tracks without pins: {sorted(unused)}')
+    if set(levels) - set(spans):
+        raise RuntimeError(f'{name}: tracks without pins: {sorted(set(levels) - set(spans))}')
 
 
 # Draw the bias block
 def draw_bias(core, devices):
-    def array(name, strips, gate=None):
-        return finger_block(core, devices[name], strips, gate)
+    def array(name, strips):
+        return finger_block(core, devices[name], strips)
 
     def plain(name, fingers=None):
         drain, _, source = devices[name].nodes[:3]
         return array(name, [drain if i % 2 else source for i in range((fingers or devices[name].ng) + 1)])
-
-    # Servo input pair in ABBA pieces between dummies
-    def quad(first, second):
-        end = finger_block(core, dummy(devices[first], 'vss'), ['vss', 'vss'])
-        return [end, plain(first, 4), plain(second, 4), plain(second, 4), plain(first, 4), end]
 
     def resistors(*names):
         return [resistor_block(core, devices[name]) for name in names]
@@ -464,30 +461,37 @@ def draw_bias(core, devices):
         block.width, block.height = width, 0
         return block
 
-    # Feeds off pcore, two rows in point symmetry
+    # Interleave the pcore feeds in two rows, the second the first turned about its centre
     feeds = {'C': 'cg_feed', 'G': 'gtdiode', 'r': 'ncore', 'p': 'pcore', 'v': 'vgs_error',
              't': 'tdiode', 'f': 'vbgain', 's': 'vbsink', 'l': 'idle', 'd': 'vbdet'}
     feed_row = 'CGCrCpCvCtCfCsCl' + 'CrCpCvCGCtCfCsCG'
 
-    # Long NMOS diodes and their copies, each diode in the middle
-    tail_nets = {'d': 'tdiode', 's': 'target', 'a': 'taila', 'b': 'tailb', 'g': 'gtaila',
-                 'h': 'gtailb', 'x': 'ttaila', 'y': 'ttailb'}
+    # Set the tdiode copies about their diode
+    tails = {'d': 'tdiode', 's': 'target', 'a': 'taila', 'b': 'tailb', 'g': 'gtaila',
+             'h': 'gtailb', 'x': 'ttaila', 'y': 'ttailb'}
 
-    # Constant-gm pair in common centroid between halves of the cascodes
+    # Split the cascodes about the constant-gm pair
     cascode = array('XMcwide', units('C' * 32, {'C': 'pcore'}, 'nwide'))
     reference = array('XMcref', units('CCCC', {'C': 'ncore'}, 'nref'))
     wide = array('XMwide', units('W' * 16, {'W': 'nwide'}, 'degen'))
 
-    # Servo quads, each load array centred over its input pair
-    pairs = [quad('XMina', 'XMinb'), quad('XMgina', 'XMginb'), quad('XMtina', 'XMtinb')]
-    loads = [array(name, units('pttppttp', {'p': pull, 't': sink}, 'vdd'))
-             for name, pull, sink in (('XMpull', 'pull', 'sink'), ('XMgpull', 'gpull', 'gsink'), ('XMtpull', 'tpull', 'tsink'))]
-    switches = [plain('XMinvn'), plain('XMena'), plain('XMenb'), plain('XMkick')]
-    slack = sum(block.width + ROW_GAP for block in pairs[0]) - loads[0].width - 2 * ROW_GAP
-    inverter = plain('XMinvp')
-    lead = snap(sum(block.width + ROW_GAP for block in switches) + (slack - ROW_GAP) / 2) - inverter.width - ROW_GAP
+    # Build the servo quads, input pairs in ABBA pieces
+    def pair(first, second):
+        end = finger_block(core, dummy(devices[first], 'vss'), ['vss', 'vss'])
+        return [end, plain(first, 4), plain(second, 4), plain(second, 4), plain(first, 4), end]
 
-    # Resistor strings with the drain resistor that they match
+    pairs = pair('XMina', 'XMinb') + pair('XMgina', 'XMginb') + pair('XMtina', 'XMtinb')
+    loads = [array(name, units('pttppttp', {'p': pull, 't': sink}, 'vdd')) for name, pull, sink in (
+        ('XMpull', 'pull', 'sink'), ('XMgpull', 'gpull', 'gsink'), ('XMtpull', 'tpull', 'tsink'))]
+    switches = [plain('XMinvn'), plain('XMena'), plain('XMenb'), plain('XMkick')]
+    inverter = plain('XMinvp')
+
+    # Centre each load array over its input pair
+    slack = sum(block.width + ROW_GAP for block in pairs[:6]) - loads[0].width - 2 * ROW_GAP
+    lead = snap(sum(block.width + ROW_GAP for block in switches) + (slack - ROW_GAP) / 2)
+    lead -= inverter.width + ROW_GAP
+
+    # Close each resistor string with its drain resistor and end dummies
     unit_end = resistor_column(core, dummy(devices['XRt1'], 'vss'))
 
     def string(*names):
@@ -497,12 +501,12 @@ def draw_bias(core, devices):
         ('long diodes', 'nmos',
          ['vss', 'tdiode gain_target', 'taila gtdiode', 'gtaila', 'ttaila', 'target', 'tailb', 'gtailb',
           'ttailb'],
-         [array('XMtdiode', units('agxsbhyddyhbsxga', tail_nets, 'vss')),
+         [array('XMtdiode', units('agxsbhyddyhbsxga', tails, 'vss')),
           array('XMgtdiode', units('sdds', {'s': 'gain_target', 'd': 'gtdiode'}, 'vss'))]),
         ('resistors', None,
          ['vss', 'vdd',
-          't1 t3 t5 cg_drain cg_source sourcea sourceb gt1 gain_target gain_drain gtaila gtailb degen ttailb vgs_node',
-          't2 t4 target gt2 tail_drain', 'ttaila', 'tail_target', 'tt1', 'tt2'],
+          't1 t3 t5 gt1 cg_drain cg_source sourcea sourceb gain_target gain_drain gtaila gtailb degen ttailb '
+          'vgs_node', 't2 t4 target gt2 tail_drain', 'ttaila', 'tail_target', 'tt1', 'tt2'],
          string('XRt1', 'XRt2', 'XRt3', 'XRt4', 'XRt5', 'XRt6', 'XRd1') +
          [resistor_column(core, devices['XRcgloss'])] + resistors('XRsplit') +
          string('XRgt1', 'XRgt2', 'XRgt3', 'XRgd') + resistors('XRgsplit', 'XRdegen') +
@@ -527,7 +531,7 @@ def draw_bias(core, devices):
          ['vss', 'vdd', 'en idle tail_drain vbbuf', 'disable gain_drain ttaila vgs_error vgs_zero',
           'taila pcore cg_drain gtaila tail_target', 'sourcea gain_target ttailb', 'tailb gtailb tpull',
           'sourceb gpull', 'target', 'pull'],
-         switches + pairs[0] + pairs[1] + pairs[2] + resistors('XRzero', 'XRbuf')),
+         switches + pairs + resistors('XRzero', 'XRbuf')),
         ('servo loads', 'pmos',
          ['vdd', 'en pull gsink tpull vgs_mirror', 'disable gpull ttdiode', 'sink tsink vgs_node', 'vbdet',
           'gtdiode'],
@@ -537,14 +541,15 @@ def draw_bias(core, devices):
         ('feeds', 'pmos',
          ['vdd', 'pcore', 'cg_feed', 'gtdiode', 'ncore', 'vgs_error', 'tdiode', 'vbgain', 'vbsink', 'idle'],
          [array('XMcgfeed', units(feed_row, feeds, 'vdd'))]),
-        ('mirrored feeds', 'pmos',
+        ('turned feeds', 'pmos',
          ['vss', 'vdd', 'pcore', 'gtdiode', 'cg_feed', 'vbsink idle', 'vbgain', 'tdiode', 'disable',
           'vgs_error', 'vbcg', 'ncore', 'vbdet'],
          [array('XMcgfeed', units(feed_row[::-1].replace('l', 'd'), feeds, 'vdd')),
           plain('XMcgswitch'), plain('XMbleed')]),
         ('capacitors', None,
          ['vss', 'vbcg', 'vbgain', 'vbsink', 'vbbuf', 'vbdet', 'vgs_zero'],
-         [capacitor_block(core, devices[name]) for name in ('XCcg', 'XCgain', 'XCsink', 'XCdet', 'XCbuf', 'XCcomp')]),
+         [capacitor_block(core, devices[name])
+          for name in ('XCcg', 'XCgain', 'XCsink', 'XCdet', 'XCbuf', 'XCcomp')]),
     ]
 
     # Spine of each net that leaves its channel, x in um
@@ -558,18 +563,22 @@ def draw_bias(core, devices):
         'vgs_zero': 166.5, 'vgs_mirror': 174, 'vgs_node': 181.5,
     }
 
-    # Place the rows bottom up, each above its channel, MOS rows under their tie strips
+    # Frame the rows with power spines, vss outermost
     left = 2 * POWER_SPINE + 3 * SPINE_GAP
-    edge = left + max(sum(block.width + ROW_GAP for block in row[3]) for row in rows) + 2 * SPINE_GAP + 2 * POWER_SPINE
-    spines = [(net, x, x + POWER_SPINE) for net, xs in (
-        ('vss', (SPINE_GAP, edge - SPINE_GAP - POWER_SPINE)),
-        ('vdd', (2 * SPINE_GAP + POWER_SPINE, edge - 2 * SPINE_GAP - 2 * POWER_SPINE))) for x in xs]
-    spines += [(net, snap(x * 1000) - SIGNAL_SPINE // 2, snap(x * 1000) + SIGNAL_SPINE // 2) for net, x in spine_x.items()]
+    width = max(sum(block.width + ROW_GAP for block in row[3]) for row in rows)
+    edge = left + width + 2 * (SPINE_GAP + POWER_SPINE)
+    spines = [(net, x, x + POWER_SPINE) for net, x in (
+        ('vss', SPINE_GAP), ('vdd', 2 * SPINE_GAP + POWER_SPINE),
+        ('vdd', edge - 2 * (SPINE_GAP + POWER_SPINE)), ('vss', edge - SPINE_GAP - POWER_SPINE))]
+    spines += [(net, snap(x * 1000) - SIGNAL_SPINE // 2, snap(x * 1000) + SIGNAL_SPINE // 2)
+               for net, x in spine_x.items()]
     reach = {}
     for net, x0, x1 in spines:
         reach.setdefault(net, []).extend((x0, x1))
     ports = {'servo inputs': {'en': 300},
              'capacitors': dict.fromkeys(('vbcg', 'vbgain', 'vbbuf', 'vbsink', 'vbdet'), edge - 300)}
+
+    # Place the rows bottom up, each above its channel and below its tie strip
     y, channels, wells = 0, {}, []
     for name, kind, tracks, blocks in rows:
         levels, y = track_levels(tracks, y)
@@ -580,26 +589,20 @@ def draw_bias(core, devices):
             x += block.width + ROW_GAP
             top = max(top, y + block.height)
         if kind:
-            top = tie_strip(core, kind == 'pmos', 'vdd' if kind == 'pmos' else 'vss', left, x - ROW_GAP, y, top, pins)
+            top = tie_strip(core, kind == 'pmos', 'vdd' if kind == 'pmos' else 'vss', left, x - ROW_GAP, y,
+                            top, pins)
         if kind == 'pmos':
             wells.append((y, top, x - ROW_GAP))
         ends = {net: reach.get(net, []) + [end] for net, end in ports.get(name, {}).items()}
-        if os.environ.get('BIAS_DEBUG'):
-            tracks = sorted({pin[0] for pin in pins}, key=lambda net: net not in POWER_NETS)
-            levels, _ = track_levels(tracks, levels['vss' if 'vss' in levels else 'vdd'][0] - TRACK_GAP)
         channel(core, name, levels, pins, {**reach, **ends})
-        print('ROW', name, (x - ROW_GAP - left) / 1000, 'y', y / 1000, (top - y) / 1000)
-        for net in sorted({p[0] for p in pins}):
-            xs = [p[1] for p in pins if p[0] == net]
-            print('   NET', net, min(xs)/1000, max(xs)/1000, len(xs))
-            if name == 'capacitors': print('CAPPIN', ' '.join(str(x / 1000) for x in xs))
+        print(f'bias: row {name} placed over a channel of {len(tracks)} tracks')
         channels[name] = levels
         y = top + ROW_GAP
 
     # Keep the PMOS rows and the channels between them in one well
     core.rect('NWell', left - 1300, wells[0][0], max(well[2] for well in wells) + 1300, wells[-1][1])
 
-    # Run each spine over the tracks of its net
+    # Join each spine to the tracks of its net
     for net, x0, x1 in spines:
         found = [levels[net] for levels in channels.values() if net in levels]
         core.rect('Metal4', x0, found[0][0], x1, found[-1][1])
@@ -607,7 +610,7 @@ def draw_bias(core, devices):
             core.vias('Via3', x0, y0, x1, y1)
 
     # Label the supplies on their left spines, en and the outputs at the cell edge
-    for net, x0, x1 in spines[0], spines[2]:
+    for net, x0, x1 in spines[:2]:
         core.label(net, 'Metal4', x0, channels['resistors'][net][0], x1, channels['resistors'][net][1])
     for name, ends in ports.items():
         for net, x in ends.items():
