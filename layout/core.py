@@ -698,9 +698,297 @@ def draw_lna_input(core, devices):
     core.label('vbcg', 'Metal2', -250, vbcg_low + 20000, 250, vbcg_low + 22000)
 
 
+# Build one active of equal fingers, each strip lifted to a pin of its own net
+def finger_block(core, device, strips):
+    fingers = len(strips) - 1
+    cell = core.pcell(device.model.replace('sg13_lv_', ''), w=microns(device.w // device.ng * fingers),
+                      l=microns(device.l), ng=fingers)
+    block = Block()
+    block.cells.append((cell, pya.Trans()))
+    active = cell.bbox_per_layer(core.index['Activ'])
+    gates = core.boxes(cell, 'GatPoly')
+    metal = core.boxes(cell, 'Metal1')
+
+    # Lift each strip at its lower end
+    for net, strip in zip(strips, metal):
+        centre = (strip.left + strip.right) // 2
+        bottom = min(strip.bottom, strip.top - 450)
+        block.add('Metal1', centre - 105, bottom, centre + 105, bottom + 450)
+        block.add('Via1', centre - 95, bottom + 50, centre + 95, bottom + 240)
+        block.pin(net, centre, 200, 'Metal2', bottom + 290)
+
+    # Strap the gates above the active area
+    # LVS drops a dummy only when its gate is on its strips' net, so an end dummy off the gate net
+    # stays out of the strap and gets a tie of its own.
+    gate = device.nodes[1]
+    loose = [number for number in {0, fingers - 1} if strips[number] == strips[number + 1] != gate]
+    poly_top = max(box.top for box in gates)
+    contact = snap(max(poly_top + 70, active.top + 140, max(box.top for box in metal) + 200))
+    via_x = -550
+    low = gates[1].left if 0 in loose else via_x - 150
+    high = gates[-2].right if fingers - 1 in loose else gates[-1].right
+    positions = list(range(low + 70, high - 159, 340))
+    block.add('GatPoly', low, poly_top - 30, max(high, positions[-1] + 230), contact + 230)
+    for x in positions:
+        block.add('Cont', x, contact, x + 160, contact + 160)
+    block.add('Metal1', via_x - 155, contact, positions[-1] + 210, contact + 160)
+    block.add('Metal1', via_x - 155, contact - 75, via_x + 155, contact + 235)
+    block.add('Via1', via_x - 95, contact - 15, via_x + 95, contact + 175)
+    block.pin(gate, via_x, 200, 'Metal2', contact + 225)
+
+    # Tie each loose dummy gate to its outer strip below the active area
+    for number in loose:
+        box = gates[number]
+        strip = metal[0 if number == 0 else -1]
+        centre = (box.left + box.right) // 2
+        outer = (strip.left + strip.right) // 2
+        block.add('GatPoly', min(box.left, centre - 150), box.bottom - 350,
+                  max(box.right, centre + 150), box.bottom + 30)
+        block.add('Cont', centre - 80, box.bottom - 280, centre + 80, box.bottom - 120)
+        block.add('Metal1', min(outer, centre) - 130, box.bottom - 280,
+                  max(outer, centre) + 130, box.bottom - 120)
+        block.add('Metal1', outer - 105, box.bottom - 280, outer + 105, strip.bottom + 450)
+    return block.finish(300, 500, 300)
+
+
+# Build a resistor along y, its lower end lifted at the left and its upper end at the right
+def resistor_column(core, device):
+    cell = core.pcell('rppd', w=microns(device.w), l=microns(device.l))
+    block = Block()
+    block.cells.append((cell, pya.Trans()))
+    ends = sorted(core.boxes(cell, 'Metal1'), key=lambda box: box.bottom)
+    for net, end, x in zip(device.nodes, ends, (ends[0].left + 145, ends[0].right - 145)):
+        y = (end.bottom + end.top) // 2
+        block.add('Via1', x - 95, y - 95, x + 95, y + 95)
+        block.pin(net, x, 200, 'Metal2', y + 145)
+    return block.finish(500, 600, 500)
+
+
+# Copy one finger of a device with every terminal on one net
+def dummy(device, net):
+    return Device(device.name + '_dummy', device.model, [net] * len(device.nodes),
+                  {'w': microns(device.w // device.ng), 'l': microns(device.l)})
+
+
+# List the strip nets of an array: an end dummy, two fingers for each letter, an end dummy
+def units(pattern, nets, source):
+    strips = [source, source]
+    for letter in pattern:
+        strips += [nets[letter], source]
+    return strips + [source]
+
+
+# Stack the tracks of a channel, the nets of one line sharing a track
+def track_levels(tracks, bottom):
+    levels, y = {}, bottom + TRACK_GAP
+    for line in tracks:
+        height = POWER_TRACK if line in POWER_NETS else SIGNAL_TRACK
+        for net in line.split():
+            levels[net] = (y, y + height)
+        y += height + TRACK_GAP
+    return levels, y
+
+
+# Drop the pins of a row onto the tracks of its channel
+def channel(core, name, levels, pins, reach):
+    spans = {net: list(xs) for net, xs in reach.items() if net in levels}
+    for net, x, width, layer, top in pins:
+        if net not in levels:
+            raise RuntimeError(f'{name}: no track for {net}')
+        y0, y1 = levels[net]
+        half = width // 2
+        if layer == 'Metal2':
+            core.rect(layer, x - half, y0, x + half, top)
+            core.vias('Via2', x - half, y0, x + half, y1)
+        else:
+            core.rect(layer, x - half, min(y0, (y0 + y1) // 2 - 630), x + half, top)
+            core.stack(layer, x - half, y0, x + half, y1)
+        spans.setdefault(net, []).extend((x - half, x + half))
+
+    # Run each track across its pins and spines
+    ends = {}
+    for net, xs in spans.items():
+        left, right = min(xs) - 300, max(xs) + 300
+        core.rect('Metal3', left, levels[net][0], right, levels[net][1])
+        for other, (low, high) in ends.items():
+            if levels[other] == levels[net] and left < high + 500 and low < right + 500:
+                raise RuntimeError(f'{name}: {net} overlaps {other} on one track')
+        ends[net] = (left, right)
+    if set(levels) - set(spans):
+        raise RuntimeError(f'{name}: tracks without pins: {sorted(set(levels) - set(spans))}')
+
+
 # Draw the bias block
 def draw_bias(core, devices):
-    raise NotImplementedError('bias floorplan')
+    def array(name, strips):
+        return finger_block(core, devices[name], strips)
+
+    def plain(name, fingers=None):
+        drain, _, source = devices[name].nodes[:3]
+        return array(name, [drain if i % 2 else source for i in range((fingers or devices[name].ng) + 1)])
+
+    def resistors(*names):
+        return [resistor_block(core, devices[name]) for name in names]
+
+    def spacer(width):
+        block = Block()
+        block.width, block.height = width, 0
+        return block
+
+    # Interleave the pcore feeds in two rows, the second the first turned about its centre
+    feeds = {'C': 'cg_feed', 'G': 'gtdiode', 'r': 'ncore', 'p': 'pcore', 'v': 'vgs_error',
+             't': 'tdiode', 'f': 'vbgain', 's': 'vbsink', 'l': 'idle', 'd': 'vbdet'}
+    feed_row = 'CGCrCpCvCtCfCsCl' + 'CrCpCvCGCtCfCsCG'
+
+    # Set the tdiode copies about their diode
+    tails = {'d': 'tdiode', 's': 'target', 'a': 'taila', 'b': 'tailb', 'g': 'gtaila',
+             'h': 'gtailb', 'x': 'ttaila', 'y': 'ttailb'}
+
+    # Split the cascodes about the constant-gm pair
+    cascode = array('XMcwide', units('C' * 32, {'C': 'pcore'}, 'nwide'))
+    reference = array('XMcref', units('CCCC', {'C': 'ncore'}, 'nref'))
+    wide = array('XMwide', units('W' * 16, {'W': 'nwide'}, 'degen'))
+
+    # Build the servo quads, input pairs in ABBA pieces
+    def pair(first, second):
+        end = finger_block(core, dummy(devices[first], 'vss'), ['vss', 'vss'])
+        return [end, plain(first, 4), plain(second, 4), plain(second, 4), plain(first, 4), end]
+
+    pairs = pair('XMina', 'XMinb') + pair('XMgina', 'XMginb') + pair('XMtina', 'XMtinb')
+    loads = [array(name, units('pttppttp', {'p': pull, 't': sink}, 'vdd')) for name, pull, sink in (
+        ('XMpull', 'pull', 'sink'), ('XMgpull', 'gpull', 'gsink'), ('XMtpull', 'tpull', 'tsink'))]
+    switches = [plain('XMinvn'), plain('XMena'), plain('XMenb'), plain('XMkick')]
+    inverter = plain('XMinvp')
+
+    # Centre each load array over its input pair
+    slack = sum(block.width + ROW_GAP for block in pairs[:6]) - loads[0].width - 2 * ROW_GAP
+    lead = snap(sum(block.width + ROW_GAP for block in switches) + (slack - ROW_GAP) / 2)
+    lead -= inverter.width + ROW_GAP
+
+    # Close each resistor string with its drain resistor and end dummies
+    unit_end = resistor_column(core, dummy(devices['XRt1'], 'vss'))
+
+    def string(*names):
+        return [unit_end] + [resistor_column(core, devices[name]) for name in names] + [unit_end]
+
+    rows = [
+        ('long diodes', 'nmos',
+         ['vss', 'tdiode gain_target', 'taila gtdiode', 'gtaila', 'ttaila', 'target', 'tailb', 'gtailb',
+          'ttailb'],
+         [array('XMtdiode', units('agxsbhyddyhbsxga', tails, 'vss')),
+          array('XMgtdiode', units('sdds', {'s': 'gain_target', 'd': 'gtdiode'}, 'vss'))]),
+        ('resistors', None,
+         ['vss', 'vdd',
+          't1 t3 t5 gt1 cg_drain cg_source sourcea sourceb gain_target gain_drain gtaila gtailb degen ttailb '
+          'vgs_node', 't2 t4 target gt2 tail_drain', 'ttaila', 'tail_target', 'tt1', 'tt2'],
+         string('XRt1', 'XRt2', 'XRt3', 'XRt4', 'XRt5', 'XRt6', 'XRd1') +
+         [resistor_column(core, devices['XRcgloss'])] + resistors('XRsplit') +
+         string('XRgt1', 'XRgt2', 'XRgt3', 'XRgd') + resistors('XRgsplit', 'XRdegen') +
+         string('XRtt1', 'XRtt2', 'XRtt3', 'XRtd') + resistors('XRtsplit', 'XRvgs')),
+        ('mirrors and replicas', 'nmos',
+         ['vss', 'sink vbcg vbgain tsink vbsink ttdiode vgs_error',
+          'cg_drain cg_dump gsink gain_drain vbbuf vbdet vgs_node',
+          'cg_source disable tail_source tail_target vgs_mirror', 'cg_feed tail_drain'],
+         [array('XMdown', ['sink', 'sink', 'vss'] + ['vbcg', 'vss'] * 4 + ['vss']),
+          plain('XMcgreplica'), plain('XMcgdiode'), plain('XMcgdump'), plain('XMcgoff'),
+          array('XMgdown', ['gsink', 'gsink', 'vss', 'vbgain', 'vbgain']), plain('XMgainreplica'),
+          array('XMtdown', ['tsink', 'tsink', 'vss', 'vbsink', 'vbsink']),
+          plain('XMfreplica'), plain('XMsinkreplica'),
+          array('XMttdiode', ['vss', 'vss', 'tail_target', 'vss', 'ttdiode', 'vss', 'ttdiode', 'vss',
+                              'tail_target', 'vss', 'vbbuf', 'vbbuf']),
+          plain('XMdetreplica'), plain('XMvsense'), plain('XMvgain')]),
+        ('constant gm', 'nmos',
+         ['vss', 'ncore', 'nwide', 'pcore', 'nref', 'degen', 'idle'],
+         [cascode, reference, wide, array('XMref', units('RSR', {'R': 'nref', 'S': 'idle'}, 'vss')),
+          wide, reference, cascode]),
+        ('servo inputs', 'nmos',
+         ['vss', 'vdd', 'en idle tail_drain vbbuf', 'disable gain_drain ttaila vgs_error vgs_zero',
+          'taila pcore cg_drain gtaila tail_target', 'sourcea gain_target ttailb', 'tailb gtailb tpull',
+          'sourceb gpull', 'target', 'pull'],
+         switches + pairs + resistors('XRzero', 'XRbuf')),
+        ('servo loads', 'pmos',
+         ['vdd', 'en pull gsink tpull vgs_mirror', 'disable gpull ttdiode', 'sink tsink vgs_node', 'vbdet',
+          'gtdiode'],
+         [inverter, spacer(lead), loads[0], spacer(slack), loads[1], spacer(slack), loads[2],
+          array('XMvdiode', units('TVTDTGTVdVTGTDTVT', {'T': 'ttdiode', 'V': 'vgs_node', 'D': 'vgs_mirror',
+                                                        'G': 'gtdiode', 'd': 'vbdet'}, 'vdd'))]),
+        ('feeds', 'pmos',
+         ['vdd', 'pcore', 'cg_feed', 'gtdiode', 'ncore', 'vgs_error', 'tdiode', 'vbgain', 'vbsink', 'idle'],
+         [array('XMcgfeed', units(feed_row, feeds, 'vdd'))]),
+        ('turned feeds', 'pmos',
+         ['vss', 'vdd', 'pcore', 'gtdiode', 'cg_feed', 'vbsink idle', 'vbgain', 'tdiode', 'disable',
+          'vgs_error', 'vbcg', 'ncore', 'vbdet'],
+         [array('XMcgfeed', units(feed_row[::-1].replace('l', 'd'), feeds, 'vdd')),
+          plain('XMcgswitch'), plain('XMbleed')]),
+        ('capacitors', None,
+         ['vss', 'vbcg', 'vbgain', 'vbsink', 'vbbuf', 'vbdet', 'vgs_zero'],
+         [capacitor_block(core, devices[name])
+          for name in ('XCcg', 'XCgain', 'XCsink', 'XCdet', 'XCbuf', 'XCcomp')]),
+    ]
+
+    # Spine of each net that leaves its channel, x in um
+    spine_x = {
+        'en': 10.5, 'sink': 12.5, 'taila': 19, 'pcore': 22.5, 'cg_drain': 38, 'cg_source': 43, 'target': 45,
+        'pull': 47.5, 'tailb': 54, 'disable': 57, 'cg_feed': 60, 'sourcea': 62.5, 'vbcg': 68, 'gsink': 71,
+        'tdiode': 73.5, 'sourceb': 76, 'vbgain': 78, 'gpull': 86.5, 'ncore': 88.5, 'tsink': 91,
+        'gain_target': 93, 'gain_drain': 96, 'vbsink': 98, 'gtaila': 104, 'gtailb': 106.5, 'idle': 108.5,
+        'tail_drain': 116.5, 'degen': 122.5, 'ttailb': 125.5, 'tpull': 131, 'ttaila': 133, 'ttdiode': 135.5,
+        'tail_target': 143, 'vbbuf': 154, 'vgs_error': 156, 'vbdet': 159, 'gtdiode': 161.5,
+        'vgs_zero': 166.5, 'vgs_mirror': 174, 'vgs_node': 181.5,
+    }
+
+    # Frame the rows with power spines, vss outermost
+    left = 2 * POWER_SPINE + 3 * SPINE_GAP
+    width = max(sum(block.width + ROW_GAP for block in row[3]) for row in rows)
+    edge = left + width + 2 * (SPINE_GAP + POWER_SPINE)
+    spines = [(net, x, x + POWER_SPINE) for net, x in (
+        ('vss', SPINE_GAP), ('vdd', 2 * SPINE_GAP + POWER_SPINE),
+        ('vdd', edge - 2 * (SPINE_GAP + POWER_SPINE)), ('vss', edge - SPINE_GAP - POWER_SPINE))]
+    spines += [(net, snap(x * 1000) - SIGNAL_SPINE // 2, snap(x * 1000) + SIGNAL_SPINE // 2)
+               for net, x in spine_x.items()]
+    reach = {}
+    for net, x0, x1 in spines:
+        reach.setdefault(net, []).extend((x0, x1))
+    ports = {'servo inputs': {'en': 300},
+             'capacitors': dict.fromkeys(('vbcg', 'vbgain', 'vbbuf', 'vbsink', 'vbdet'), edge - 300)}
+
+    # Place the rows bottom up, each above its channel and below its tie strip
+    y, channels, wells = 0, {}, []
+    for name, kind, tracks, blocks in rows:
+        levels, y = track_levels(tracks, y)
+        y += ROW_GAP
+        x, top, pins = left, y, []
+        for block in blocks:
+            pins += core.place(block, x, y)
+            x += block.width + ROW_GAP
+            top = max(top, y + block.height)
+        if kind:
+            top = tie_strip(core, kind == 'pmos', 'vdd' if kind == 'pmos' else 'vss', left, x - ROW_GAP, y,
+                            top, pins)
+        if kind == 'pmos':
+            wells.append((y, top, x - ROW_GAP))
+        ends = {net: reach.get(net, []) + [end] for net, end in ports.get(name, {}).items()}
+        channel(core, name, levels, pins, {**reach, **ends})
+        print(f'bias: row {name} placed over a channel of {len(tracks)} tracks')
+        channels[name] = levels
+        y = top + ROW_GAP
+
+    # Keep the PMOS rows and the channels between them in one well
+    core.rect('NWell', left - 1300, wells[0][0], max(well[2] for well in wells) + 1300, wells[-1][1])
+
+    # Join each spine to the tracks of its net
+    for net, x0, x1 in spines:
+        found = [levels[net] for levels in channels.values() if net in levels]
+        core.rect('Metal4', x0, found[0][0], x1, found[-1][1])
+        for y0, y1 in found:
+            core.vias('Via3', x0, y0, x1, y1)
+
+    # Label the supplies on their left spines, en and the outputs at the cell edge
+    for net, x0, x1 in spines[:2]:
+        core.label(net, 'Metal4', x0, channels['resistors'][net][0], x1, channels['resistors'][net][1])
+    for name, ends in ports.items():
+        for net, x in ends.items():
+            core.label(net, 'Metal3', x - 300, channels[name][net][0], x + 300, channels[name][net][1])
 
 
 def build(cell_name, netlist, output):
