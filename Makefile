@@ -125,3 +125,12 @@ model-linearity: cosim extract
 
 model-detector: cosim extract
 	python3 model/records.py detector --corners $(MODEL_CORNERS)
+
+# Print the wiring capacitance and resistance of the input stage's RF nets
+.PHONY: wiring wiring-cost
+wiring: extract
+	$(PYTHON_EXE) tools/wiring.py --json build/wiring/figures.json
+
+# Run sparam and noise at typical with the drawn wiring resistance, and without
+wiring-cost: cosim wiring
+	python3 tools/wiring_cost.py --corner typical

@@ -135,6 +135,8 @@ is on the list in signoff/pending.
 | Draw and extract the core | `make extract` |
 | Print each device group's term of F - 1 at typical and slow_hot | `make noise-table` |
 | Check the core against LU.b and the wide-line spacing rules | `make rules` |
+| Print the wiring capacitance and resistance of the input stage's RF nets | `make wiring` |
+| Run sparam and noise at typical with the drawn wiring resistance and without | `make wiring-cost` |
 | Run each block's shortest bench at the crossing corners | `make crossings` |
 | Print gm, drain current and gm/Id of M1, M3, M5, M7 and M9 at the CI and crossing corners, from the schematic | `make gm-table` |
 | Regenerate model/typical.params from the typical block runs | `make model-params` |
@@ -268,10 +270,31 @@ the CI time. Both configurations simulate these merged netlists.
 
 `make rules` runs tools/rules.py on both layouts: every N+ area outside a
 well within 20 um of a substrate tie (LU.b), and the wide-line spacing rules
-of Metal1 to Metal5 and TopMetal2. The drawn core's configuration,
-signoff/core.toml, holds the input_match and bias_startup rows and two
-planted faults: the start-up injector left out of the bias (caught by
-bias_startup) and the MIM plates swapped in the layout script (caught by LVS).
+of Metal1 to Metal5 and TopMetal2. The kit has no such rule for TopMetal1
+(its layout rules give only TM1.a and TM1.b), so a wide TopMetal1 strap is
+held by TM1.b and by the metal slit rules (Slt.c, 30 um without a slit).
+The drawn core's configuration, signoff/core.toml, holds the input_match and
+bias_startup rows and two planted faults: the start-up injector left out of
+the bias (caught by bias_startup) and the MIM plates swapped in the layout
+script (caught by LVS).
+
+`make wiring` prints the wiring budget of the RF nets of lna_input
+(tools/wiring.py). The capacitance of a net is the sum of the extracted
+capacitors on it, and its neighbours above 2 fF are listed. The resistance
+is computed from the drawn shapes with the kit's typical sheet and cut
+resistances (its interconnect description, sg13g2_typ.itf), from the net's
+label to the device terminals that the net feeds. Nets without a label (g1
+to g4) start at the bottom plate of their coupling capacitor. The terminals
+of one device are shorted, because the merged netlist simulates its fingers
+as one instance, and the figure to all of a net's devices is given with the
+figure to each. The gate poly between contact and channel is counted and
+shown apart, because Magic's RC extraction gives poly no resistance.
+
+`make wiring-cost` writes a copy of the merged netlist with each net's
+reduced resistance network in place (build/wiring/lna_input.wired.spice) and
+runs the sparam and noise benches at typical with it and without it. The
+wiring capacitance stays at the label's end of the resistance, which
+understates the cost.
 
 ## Repository
 
@@ -282,7 +305,7 @@ bias_startup) and the MIM plates swapped in the layout script (caught by LVS).
 | rtl/ | the sequencer, its d_cosim wrapper, its reset test and the OpenROAD flow script |
 | model/ | the envelope model, its block decks and command bench, and the sequencer bench around it |
 | layout/ | the script that draws the core, and its extraction configuration |
-| tools/ | the operating-point measurement, the table of noise terms, the finger merge, the rule script, the crossing runner and the plot script |
+| tools/ | the operating-point measurement, the table of noise terms, the finger merge, the rule script, the wiring budget and its bench run, the crossing runner and the plot script |
 | signoff/ | the configurations, the copies of the limits, the crossings configuration, the pending list |
 | doc/ | datasheet and its plots, model guide, design review, design failures, terms of F - 1 by device group |
 | tests/ | the project's own tests (cases/ written here, faults/ with the planted bugs) |
