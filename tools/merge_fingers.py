@@ -52,14 +52,20 @@ def schematic_names(path):
 def merge(lines, names=None):
     """Return the lines with the fingers of each MOS device joined."""
     output = []
+    used = set()
     groups = OrderedDict()
     for line in lines:
         fields = line.split()
         passive = passive_key(fields) if fields and fields[0].upper().startswith("X") else None
         if passive:
-            # Take the schematic's name for a resistor or capacitor with the same nets
+            # Take the schematic's name for a resistor or capacitor with the same nets,
+            # once: the units of a drawn array keep their extracted names
             matches = (names or {}).get(passive, [])
-            output.append(" ".join([matches[0]] + fields[1:]) if len(matches) == 1 else line)
+            if len(matches) == 1 and matches[0] not in used:
+                used.add(matches[0])
+                output.append(" ".join([matches[0]] + fields[1:]))
+            else:
+                output.append(line)
             continue
         if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS_MODELS:
             output.append(line)
