@@ -332,6 +332,15 @@ ISLAND_PITCH = 2640
 CROSS_SPACE = 2000
 CROSS_REACH = 9000
 
+# Common-gate rows, in nm from the lower row's active
+CG_INNER = 13500
+CG_BUS = (2140, 5000)
+CG_DRAIN = (-5000, -3000)
+CG_MIDDLE = 8000
+CG_STRAP = 2500
+CG_GATE_END = 6000
+CG_DRAIN_END = 12000
+
 
 # Draw into a cell of its own, which the top cell places twice
 class Half(Core):
@@ -510,86 +519,136 @@ def draw_cs_half(half, devices, row, fingers, tracks):
     return edge
 
 
-# Draw the common-gate pair M1/M2 in islands under the input straps, CX2 and R1P
-def draw_cg_half(half, devices, row, edge, tracks):
-    slots = devices['XM1'].ng // 4
-    inner = CROSS_REACH + CROSS_SPACE + 2500
-    outer = inner + slots * ISLAND_PITCH - 300
-    strap_far, strap_own = tracks['strap_far'], tracks['strap_own']
-    landing = tracks['landing']
-
-    # Islands of four fingers, ABBA from the centre line outward
-    island = half.pcell('nmos', w=microns(4 * 2000), l='0.13u', ng=4)
-    runs = []
-    for slot in range(slots):
-        letter = 'ABBA'[slot % 4]
+# Draw one row of common-gate islands, drains down, gate bus on top, sources lifted to TopMetal1
+# The row holds one device only, so its gate and drain never cross each other.
+def draw_cg_row(half, name, islands, inner):
+    row = Half(half, name)
+    island = row.pcell('nmos', w=microns(4 * 2000), l='0.13u', ng=4)
+    for slot in range(islands):
         left = -inner - slot * ISLAND_PITCH - 2340
         right = left + 2340
-        half.insert(island, left, row)
-        if runs and runs[-1][0] == letter:
-            runs[-1][1] = left
-        else:
-            runs.append([letter, left, right])
+        row.insert(island, left, 0)
         xs = [left + 150 + k * FINGER_PITCH for k in range(5)]
-        gate, drain = tracks['cg_gate' + letter], tracks['cg_drain' + letter]
-        half.rect('GatPoly', left, row + 2100, right, row + 3140)
-        half.rect('Metal2', left + 5, row + 2140, right - 5, row + 3250)
+
+        # Gate strap over the fingers' upper ends
+        row.rect('GatPoly', left, 2100, right, 3140)
         for x in xs[0::2]:
-            half.rect('Metal1', x - 105, row, x + 105, row + 2000)
-            half.vias('Via1', x - 105, row, x + 105, row + 1930)
-            gate_contacts(half, x, row + 2100)
-            half.rect('Metal2', x - 140, row + 3250, x + 140, gate[1])
-            half.vias('Via2', x - 140, gate[0], x + 140, gate[1])
+            row.rect('Metal1', x - 105, 0, x + 105, 2000)
+            row.vias('Via1', x - 105, 0, x + 105, 1890)
+            gate_contacts(row, x, 2100)
+
+        # Sources straight up to TopMetal1 over the island
+        plate(row, 'Metal2', 'TopMetal1', left - 5, 0, right + 5, 1890)
+
+        # Drains down to a bar under the island and one riser at its middle
         for x in xs[1::2]:
-            half.rect('Metal1', x - 80, row + 2000, x + 80, row + 3760)
-            half.rect('Via1', x - 95, row + 3520, x + 95, row + 3710)
-            half.rect('Metal2', x - 140, row + 3470, x + 140, drain[1])
-            half.vias('Via2', x - 140, drain[0], x + 140, drain[1])
-        half.rect('Metal1', xs[1] - 105, row + 3470, xs[3] + 105, row + 3760)
+            row.rect('Metal1', x - 80, -1760, x + 80, 0)
+        row.rect('Metal1', xs[1] - 105, -1760, xs[3] + 105, -1470)
+        row.rect('Via1', xs[2] - 95, -1710, xs[2] + 95, -1520)
+        row.rect('Metal2', xs[2] - 140, CG_DRAIN[0], xs[2] + 140, -1470)
+        row.vias('Via2', xs[2] - 140, CG_DRAIN[0], xs[2] + 140, CG_DRAIN[1])
+    return row.top
 
-    # Sources up to the own strap, or down under it to the far strap
-    for letter, left, right in runs:
-        if letter == 'B':
-            plate(half, 'Metal2', 'TopMetal1', left - 5, strap_own[0], right + 5, row + 1890)
-        else:
-            half.rect('Metal2', left - 5, landing[0], right + 5, row + 1890)
-            plate(half, 'Metal2', 'TopMetal1', left - 5, landing[0], right + 5, landing[1])
 
-    # Substrate tie under the own strap
-    half.insert(half.pcell('ptap1', w=microns(outer + 1000), l='0.6u'), -outer - 1000, tracks['cg_tie'])
+# Draw the common-gate pair M1/M2, CX2, RB1 and R1P
+# Each half holds two rows: its own device next to the input strap and the
+# other half's device above, so M1 and M2 form a cross-quad about the centre.
+# The gate buses of the two rows face each other, the drains leave outward.
+def draw_cg_half(half, devices, row, edge, tracks):
+    islands = devices['XM1'].ng // 8
+    inner, outer = CG_INNER, CG_INNER + islands * ISLAND_PITCH - 300
+    cell = draw_cg_row(half, 'lna_input_cg_row', islands, inner)
+    half.insert(cell, 0, row)
+    upper = 2 * CG_MIDDLE
+    half.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.M0, 0, row + upper)))
 
-    # Straps and tracks
-    cx_right = -outer - 2000
-    track(half, 'TopMetal1', 'TopMetal1', strap_far, edge)
-    track(half, 'TopMetal1', 'TopMetal1', strap_own, -outer)
-    track(half, 'Metal3', 'Metal5', tracks['cg_gateA'], -outer - 1000)
-    track(half, 'Metal3', 'Metal5', tracks['cg_gateB'], cx_right - 5000)
-    track(half, 'Metal3', 'Metal4', tracks['cg_drainB'], -outer - 1000)
-    track(half, 'Metal3', 'Metal4', tracks['cg_drainA'], edge)
+    # Gate buses along both rows, each into the centre zone
+    for y0, y1 in ((row + CG_BUS[0], row + CG_BUS[1]), (row + upper - CG_BUS[1], row + upper - CG_BUS[0])):
+        plate(half, 'Metal2', 'Metal3', -outer, y0, -CG_GATE_END, y1)
 
-    # CX2 at the row end, top plate on the far strap, bottom plate on the g2 track
+    # Drain tracks: the own one out to the cell edge, the other one to the outer island
+    drain_own = (row + CG_DRAIN[0], row + CG_DRAIN[1])
+    drain_other = (row + upper - CG_DRAIN[1], row + upper - CG_DRAIN[0])
+    plate(half, 'Metal3', 'Metal4', edge, drain_own[0], -CG_DRAIN_END, drain_own[1])
+    plate(half, 'Metal3', 'Metal4', -outer, drain_other[0], -CG_DRAIN_END, drain_other[1])
+
+    # Source straps: the own one joins CC3's top plate and runs to the pin, doubled on TopMetal2
+    strap_own = (tracks['strap_far'][0], row + CG_STRAP)
+    strap_other = (row + upper - CG_STRAP, row + upper + 500)
+    half.rect('TopMetal1', edge, strap_own[0], -CROSS_REACH - CROSS_SPACE, strap_own[1])
+    doubled = -outer - 3000 - devices['XCX2'].w
+    half.rect('TopMetal2', edge, strap_own[0], doubled, strap_own[1])
+    half.vias('TopVia2', edge + 500, strap_own[0] + 500, doubled - 500, strap_own[1] - 500)
+    half.rect('TopMetal1', -outer, strap_other[0], -CROSS_REACH - CROSS_SPACE, strap_other[1])
+    tracks.update({'cg_strap_own': strap_own, 'cg_strap_other': strap_other, 'cg_drain_own': drain_own,
+                   'cg_drain_other': drain_other})
+
+    # Substrate tie between the gate buses, joined to the CS source bar past the outer island
+    middle = row + CG_MIDDLE
+    half.insert(half.pcell('ptap1', w=microns(outer - CG_INNER + 500), l='0.6u'), -outer, middle - 300)
+    half.rect('Metal1', -outer - 1300, tracks['vss_bar'][0], -outer - 700, middle + 300)
+    half.rect('Metal1', -outer - 1300, middle - 300, -outer + 300, middle + 300)
+
+    # CX2 past the outer islands: top plate on the own strap, bottom plate on the other row's bus
     cross = devices['XCX2']
-    half.insert(half.pcell('cmim', w=microns(cross.w), l=microns(cross.l)),
-                cx_right - 600 - cross.w, tracks['cx_bottom'])
+    cx_right = -outer - 2000
+    cx_bottom = row - 1000
+    cx = half.pcell('cmim', w=microns(cross.w), l=microns(cross.l))
+    half.insert(cx, cx_right - cross.w, cx_bottom)
+    bus = (row + upper - CG_BUS[1], row + upper - CG_BUS[0])
+    plate(half, 'Metal2', 'Metal5', cx_right - cross.w + 1000, bus[0], -outer + 200, bus[1])
 
-    # R1P: two units in parallel from the cgp track up to the vdd strap, dummies outside
+    # RB1 and its dummies in the gap, g end on the own bus, vbcg end towards the centre line
+    bias = devices['XRB1']
+    units = rppd_units_across(half, bias.w, bias.l, [(-CG_INNER + 1000, middle + dy) for dy in (-1800, 0, 1800)])
+    gate_end, vbcg_end = units[1]
+    half.vias('Via1', gate_end.left, gate_end.bottom, gate_end.right, gate_end.top)
+    half.rect('Metal2', gate_end.left, row + CG_BUS[1] - 500, gate_end.right, gate_end.top)
+    half.rect('Metal1', vbcg_end.left, vbcg_end.bottom, -150, vbcg_end.top)
+    for number in (0, 2):
+        short_dummy(half, units[number], 1 if number else -1)
+        end = units[number][0]
+        half.rect('Metal1', -CG_INNER, end.bottom, end.right, end.top)
+    half.rect('Metal1', -CG_INNER, middle - 2000, -CG_INNER + 300, middle + 2000)
+
+    # R1P: two units in parallel from the own drain track up to the vdd strap, dummies outside
     load = devices['XR1P']
-    bottom = tracks['cg_drainA'][1] + 1500
+    bottom = drain_own[1] + 1500
     corners = [(edge + 4500 + number * (load.w // 2 + 1000), bottom) for number in range(4)]
     units = rppd_units(half, load.w // 2, load.l, corners)
+    vdd = (drain_other[1] + 3000, drain_other[1] + 6000)
     for number, (low, high) in enumerate(units):
-        half.rect('Metal1', high.left, high.bottom, high.right, tracks['vdd_strap'][0])
+        half.rect('Metal1', high.left, high.bottom, high.right, vdd[0])
         if number in (1, 2):
             half.vias('Via1', low.left, low.bottom, low.right, low.top)
-            half.rect('Metal2', low.left, tracks['cg_drainA'][0], low.right, low.top)
-            half.vias('Via2', low.left, tracks['cg_drainA'][0], low.right, tracks['cg_drainA'][1])
+            half.rect('Metal2', low.left, drain_own[0], low.right, low.top)
+            half.vias('Via2', low.left, drain_own[0], low.right, drain_own[1])
     short_dummy(half, units[0], -1)
     short_dummy(half, units[3], 1)
 
     # vdd strap along the top and down the edge to R3P
-    vdd = tracks['vdd_strap']
+    tracks['vdd_strap'] = vdd
     plate(half, 'Metal1', 'Metal2', edge, vdd[0], 0, vdd[1])
     plate(half, 'Metal1', 'Metal2', edge, 7500, edge + 3000, vdd[0])
+    return middle
+
+
+# Swap the nets of two tracks at the centre line, with the verticals where given
+# The lower left net rises at x in rise to the upper right track; the upper
+# left net falls at x in fall on the layer above and lands on the lower right.
+def swap(core, lower, upper, layers, rise, fall, ends, bridge):
+    (y0, y1), (y2, y3) = lower, upper
+    low, high = layers
+    plate(core, low, high, -ends[0], y0, rise[1], y1)
+    plate(core, rise[2], rise[3], rise[0], y1, rise[1], y2)
+    plate(core, low, high, rise[0], y2, ends[1], y3)
+    plate(core, low, high, -ends[1], y2, fall[1], y3)
+    core.rect(bridge, fall[0], y0, fall[1], y3)
+    landing = ends[0] + 1500
+    core.rect(bridge, fall[0], y0, landing, y1)
+    cut = CUTS[METALS.index(bridge) - 1]
+    core.vias(cut, fall[0] + 150, y2 + 150, fall[1] - 150, y3 - 150)
+    core.vias(cut, ends[0] + 150, y0 + 150, landing - 150, y1 - 150)
 
 
 # Draw the input stage
@@ -612,20 +671,14 @@ def draw_lna_input(core, devices):
     }
     coupling_top = tracks['cs_gateA'][1] + devices['XCC3'].l
     strap_far = (coupling_top - 1040, coupling_top + 5900)
-    cg_row = strap_far[1] + CROSS_SPACE + 6000
-    tracks.update({
-        'strap_far': strap_far, 'landing': (coupling_top + 900, strap_far[1]),
-        'strap_own': (strap_far[1] + CROSS_SPACE, cg_row + 1890), 'cg_tie': strap_far[1] + CROSS_SPACE + 2000,
-        'cg_gateA': (cg_row + 4000, cg_row + 10000), 'cg_gateB': (cg_row + 12000, cg_row + 18000),
-        'cg_drainB': (cg_row + 19500, cg_row + 21500), 'cg_drainA': (cg_row + 23500, cg_row + 25500),
-        'cx_bottom': coupling_top + 2500, 'vdd_strap': (cg_row + 39100, cg_row + 42100),
-    })
+    cg_row = coupling_top + 7000
+    tracks['strap_far'] = strap_far
 
     # Both halves
     fingers = 2 * (1 + devices['XM3'].ng // 2 + devices['XM4'].ng // 2 + 23)
     half = Half(core, 'lna_input_half')
     edge = draw_cs_half(half, devices, row, fingers, tracks)
-    draw_cg_half(half, devices, cg_row, edge, tracks)
+    cg_middle = draw_cg_half(half, devices, cg_row, edge, tracks)
     for trans in (pya.Trans(), pya.Trans(pya.Trans.M90, 0, 0)):
         core.top.insert(pya.CellInstArray(half.top.cell_index(), trans))
     print(f'lna_input: M3/M4 on one active of {fingers} fingers, M1/M2 in {devices["XM1"].ng // 2} islands')
@@ -647,15 +700,18 @@ def draw_lna_input(core, devices):
     # Crossings
     crossing(core, tracks['cs_drainA'], tracks['cs_drainB'], 'Metal3', 'Metal4')
     crossing(core, tracks['cs_gateB'], tracks['cs_gateA'], 'Metal3', 'Metal5')
-    crossing(core, tracks['strap_far'], tracks['strap_own'], 'TopMetal1', 'TopMetal1', cut_floor=coupling_top + 900)
-    crossing(core, tracks['cg_gateA'], tracks['cg_gateB'], 'Metal3', 'Metal5')
-    crossing(core, tracks['cg_drainB'], tracks['cg_drainA'], 'Metal3', 'Metal4')
+    crossing(core, tracks['cg_strap_own'], tracks['cg_strap_other'], 'TopMetal1', 'TopMetal1',
+             cut_floor=coupling_top + 900)
+    swap(core, (cg_row + CG_BUS[0], cg_row + CG_BUS[1]),
+         (cg_row + 2 * CG_MIDDLE - CG_BUS[1], cg_row + 2 * CG_MIDDLE - CG_BUS[0]),
+         ('Metal2', 'Metal3'), (2000, 5000, 'Metal2', 'Metal3'), (-5000, -2000), (CG_GATE_END, CG_GATE_END), 'Metal4')
+    swap(core, tracks['cg_drain_own'], tracks['cg_drain_other'], ('Metal3', 'Metal4'), (8000, 10500, 'Metal4', 'Metal4'),
+         (-10500, -8000), (CG_DRAIN_END, CG_DRAIN_END), 'Metal5')
 
-    # Gate bias resistors at the centre, g ends on the crossings, vbcg ends joined
+    # Gate bias resistors of M3/M4 at the centre, g ends on the crossing, vbcg ends joined
     bias = devices['XRB1']
     xs = (-3250, -1750, 1250, 2750)
-    for y, gate, towards in ((tracks['cs_gateA'][1] + 1000, tracks['cs_gateA'], -1),
-                             (cg_row + 500, tracks['cg_gateB'], 1)):
+    for y, gate, towards in ((tracks['cs_gateA'][1] + 1000, tracks['cs_gateA'], -1),):
         units = rppd_units(core, bias.w, bias.l, [(x, y) for x in xs])
         gate_end, vbcg_end = (0, 1) if towards < 0 else (1, 0)
         for number in (1, 2):
@@ -670,19 +726,19 @@ def draw_lna_input(core, devices):
         core.rect('Metal2', joined[0].left, joined[0].bottom, joined[1].right, joined[0].top)
         for number, outward in ((0, -1), (3, 1)):
             short_dummy(core, units[number], outward)
-        tie = units[0][0].bottom - 700 if towards < 0 else tracks['cg_tie'] + 170
+        tie = units[0][0].bottom - 700
         for number in (0, 3):
             end = units[number][0]
             core.rect('Metal1', end.left, min(tie, end.bottom), end.right, max(tie + 260, end.top))
-        if towards < 0:
-            core.rect('Metal1', units[0][0].left, tie, units[3][0].right, tie + 300)
-            vbcg_low = units[1][1].bottom
-        else:
-            vbcg_high = units[1][0].top
+        core.rect('Metal1', units[0][0].left, tie, units[3][0].right, tie + 300)
+        vbcg_low = units[1][1].bottom
 
-    # vbcg and the tie line along the centre
-    core.rect('Metal2', -250, vbcg_low, 250, vbcg_high)
-    core.rect('Metal1', -150, tracks['vss_bar'][1] - 300, 150, tracks['cg_tie'] + 430)
+    # vbcg up the centre line to RB1/RB2, on Metal1 through the crossings, and the dummies' tie to vss
+    vbcg_turn = coupling_top - 3000
+    core.rect('Metal2', -250, vbcg_low, 250, vbcg_turn + 300)
+    core.rect('Metal1', -150, vbcg_turn, 150, cg_middle + 300)
+    core.vias('Via1', -150, vbcg_turn, 150, vbcg_turn + 300)
+    core.rect('Metal1', -150, tracks['vss_bar'][1] - 300, 150, tie + 300)
 
     # Ports
     edge = row_left - 16000
@@ -691,7 +747,7 @@ def draw_lna_input(core, devices):
             return (min(side * x0, side * x1), max(side * x0, side * x1))
         x0, x1 = box(edge, edge + 2500)
         core.label('in' + suffix, 'TopMetal1', x0, strap_far[0], x1, strap_far[1])
-        core.label('cg' + suffix, 'Metal3', x0, tracks['cg_drainA'][0], x1, tracks['cg_drainA'][1])
+        core.label('cg' + suffix, 'Metal3', x0, tracks['cg_drain_own'][0], x1, tracks['cg_drain_own'][1])
         core.label('cs' + suffix, 'Metal3', x0, tracks['cs_drainA'][0], x1, tracks['cs_drainA'][1])
     core.label('vdd', 'Metal2', -2000, tracks['vdd_strap'][0], 2000, tracks['vdd_strap'][1])
     core.label('vss', 'Metal2', -2000, tracks['vss_strap'][0], 2000, tracks['vss_strap'][1])
