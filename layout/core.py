@@ -337,7 +337,7 @@ CG_INNER = 13500
 CG_BUS = (2140, 5000)
 CG_DRAIN = (-5000, -3000)
 CG_MIDDLE = 8000
-CG_STRAP = 2500
+CG_STRAP = 2400
 CG_GATE_END = 6000
 CG_DRAIN_END = 12000
 
@@ -537,8 +537,14 @@ def draw_cg_row(half, name, islands, inner):
             row.vias('Via1', x - 105, 0, x + 105, 1890)
             gate_contacts(row, x, 2100)
 
-        # Sources straight up to TopMetal1 over the island
-        plate(row, 'Metal2', 'TopMetal1', left - 5, 0, right + 5, 1890)
+        # Sources straight up to TopMetal1 over the island, the cuts as dense as the rules allow
+        # The straps' TopMetal1 encloses the TopVia1 array, so only Metal5 bounds it.
+        plate(row, 'Metal2', 'Metal5', left - 5, 0, right + 5, 1890, inset=0)
+        row.rect('TopMetal1', left - 5, 0, right + 5, 1890)
+        for i in range(3):
+            for j in range(2):
+                x, y = left + 135 + 840 * i, 265 + 840 * j
+                row.rect('TopVia1', x, y, x + 420, y + 420)
 
         # Drains down to a bar under the island and one riser at its middle
         for x in xs[1::2]:
@@ -573,13 +579,18 @@ def draw_cg_half(half, devices, row, edge, tracks):
     plate(half, 'Metal3', 'Metal4', -outer, drain_other[0], -CG_DRAIN_END, drain_other[1])
 
     # Source straps: the own one joins CC3's top plate and runs to the pin, doubled on TopMetal2
-    strap_own = (tracks['strap_far'][0], row + CG_STRAP)
+    # The part from the pin lies below the own drain track and is doubled on TopMetal2, which
+    # is tall because it sits far above the track. TopMetal1 crosses the track only at the islands and CX2.
+    strap_far = tracks['strap_far']
+    strap_own = (strap_far[0], row + CG_STRAP)
     strap_other = (row + upper - CG_STRAP, row + upper + 500)
-    half.rect('TopMetal1', edge, strap_own[0], -CROSS_REACH - CROSS_SPACE, strap_own[1])
-    doubled = -outer - 3000 - devices['XCX2'].w
-    half.rect('TopMetal2', edge, strap_own[0], doubled, strap_own[1])
-    half.vias('TopVia2', edge + 500, strap_own[0] + 500, doubled - 500, strap_own[1] - 500)
-    half.rect('TopMetal1', -outer, strap_other[0], -CROSS_REACH - CROSS_SPACE, strap_other[1])
+    half.rect('TopMetal1', edge, strap_far[0], -CROSS_REACH - CROSS_SPACE, strap_far[1])
+    half.rect('TopMetal1', -outer - 500, strap_far[0], -CROSS_REACH - CROSS_SPACE, strap_own[1])
+    doubled = -CROSS_REACH - CROSS_SPACE - 3000
+    half.rect('TopMetal2', edge, strap_far[0], doubled, row + CG_MIDDLE)
+    half.vias('TopVia2', edge + 500, strap_far[0], doubled - 500, strap_far[1])
+    half.vias('TopVia2', -outer, strap_far[1], doubled - 500, row + CG_STRAP)
+    half.rect('TopMetal1', -outer - 500, strap_other[0], -CROSS_REACH - CROSS_SPACE, strap_other[1])
     tracks.update({'cg_strap_own': strap_own, 'cg_strap_other': strap_other, 'cg_drain_own': drain_own,
                    'cg_drain_other': drain_other})
 
@@ -591,10 +602,11 @@ def draw_cg_half(half, devices, row, edge, tracks):
 
     # CX2 past the outer islands: top plate on the own strap, bottom plate on the other row's bus
     cross = devices['XCX2']
-    cx_right = -outer - 2000
+    cx_right = -outer - 2500
     cx_bottom = row - 1000
     cx = half.pcell('cmim', w=microns(cross.w), l=microns(cross.l))
     half.insert(cx, cx_right - cross.w, cx_bottom)
+    half.rect('TopMetal1', cx_right - cross.w // 2 - 3000, strap_far[0], cx_right - cross.w // 2 + 3000, cx_bottom + 3000)
     bus = (row + upper - CG_BUS[1], row + upper - CG_BUS[0])
     plate(half, 'Metal2', 'Metal5', cx_right - cross.w + 1000, bus[0], -outer + 200, bus[1])
 
@@ -670,7 +682,7 @@ def draw_lna_input(core, devices):
         'cs_gateA': (row + 14000, row + 20000), 'gap': 11000,
     }
     coupling_top = tracks['cs_gateA'][1] + devices['XCC3'].l
-    strap_far = (coupling_top - 1040, coupling_top + 5900)
+    strap_far = (coupling_top - 1040, coupling_top + 1500)
     cg_row = coupling_top + 7000
     tracks['strap_far'] = strap_far
 
