@@ -320,7 +320,7 @@ def tie_strip(core, well, bulk, left, right, row_y, row_top, pins):
 
 
 # Metal stack of the input stage, and the cut above each level
-LAYERS.update({'TopVia2': (133, 0), 'TopMetal2': (134, 0)})
+LAYERS.update({'TopVia2': (133, 0), 'TopMetal2': (134, 0), 'TopMetal2.pin': (134, 2), 'TopMetal2.text': (134, 25)})
 VIAS.update({'Via1': (190, 220, 290, 50, 10), 'TopVia1': (420, 420, 420, 420, 420),
              'TopVia2': (900, 1060, 1060, 500, 500)})
 METALS = ('Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2')
@@ -335,7 +335,7 @@ CROSS_REACH = 9000
 # Common-gate rows, in nm from the lower row's active
 CG_INNER = 13500
 CG_BUS = (2140, 5000)
-CG_DRAIN = (-5000, -3000)
+CG_DRAIN = (-7000, -3000)
 CG_MIDDLE = 8000
 CG_STRAP = 2400
 CG_GATE_END = 6000
@@ -648,7 +648,7 @@ def draw_cg_half(half, devices, row, edge, tracks):
 # Swap the nets of two tracks at the centre line, with the verticals where given
 # The lower left net rises at x in rise to the upper right track; the upper
 # left net falls at x in fall on the layer above and lands on the lower right.
-def swap(core, lower, upper, layers, rise, fall, ends, bridge):
+def swap(core, lower, upper, layers, rise, fall, ends, bridge, landing=1500):
     (y0, y1), (y2, y3) = lower, upper
     low, high = layers
     plate(core, low, high, -ends[0], y0, rise[1], y1)
@@ -656,7 +656,7 @@ def swap(core, lower, upper, layers, rise, fall, ends, bridge):
     plate(core, low, high, rise[0], y2, ends[1], y3)
     plate(core, low, high, -ends[1], y2, fall[1], y3)
     core.rect(bridge, fall[0], y0, fall[1], y3)
-    landing = ends[0] + 1500
+    landing = ends[0] + landing
     core.rect(bridge, fall[0], y0, landing, y1)
     cut = CUTS[METALS.index(bridge) - 1]
     core.vias(cut, fall[0] + 150, y2 + 150, fall[1] - 150, y3 - 150)
@@ -683,7 +683,7 @@ def draw_lna_input(core, devices):
     }
     coupling_top = tracks['cs_gateA'][1] + devices['XCC3'].l
     strap_far = (coupling_top - 1040, coupling_top + 1500)
-    cg_row = coupling_top + 7000
+    cg_row = coupling_top + 9000
     tracks['strap_far'] = strap_far
 
     # Both halves
@@ -712,8 +712,11 @@ def draw_lna_input(core, devices):
     # Crossings
     crossing(core, tracks['cs_drainA'], tracks['cs_drainB'], 'Metal3', 'Metal4')
     crossing(core, tracks['cs_gateB'], tracks['cs_gateA'], 'Metal3', 'Metal5')
-    crossing(core, tracks['cg_strap_own'], tracks['cg_strap_other'], 'TopMetal1', 'TopMetal1',
-             cut_floor=coupling_top + 900)
+    # The straps cross in a band at the row's height, above the drain tracks, so no strap lies over
+    # one drain's crossing and not over the other's.
+    band = (cg_row - 1000, tracks['cg_strap_own'][1])
+    swap(core, band, tracks['cg_strap_other'], ('TopMetal1', 'TopMetal1'), (1000, 5000, 'TopMetal1', 'TopMetal1'),
+         (-5000, -1000), (CROSS_REACH + CROSS_SPACE, CROSS_REACH + CROSS_SPACE), 'TopMetal2', landing=4000)
     swap(core, (cg_row + CG_BUS[0], cg_row + CG_BUS[1]),
          (cg_row + 2 * CG_MIDDLE - CG_BUS[1], cg_row + 2 * CG_MIDDLE - CG_BUS[0]),
          ('Metal2', 'Metal3'), (2000, 5000, 'Metal2', 'Metal3'), (-5000, -2000), (CG_GATE_END, CG_GATE_END), 'Metal4')
@@ -758,7 +761,7 @@ def draw_lna_input(core, devices):
         def box(x0, x1):
             return (min(side * x0, side * x1), max(side * x0, side * x1))
         x0, x1 = box(edge, edge + 2500)
-        core.label('in' + suffix, 'TopMetal1', x0, strap_far[0], x1, strap_far[1])
+        core.label('in' + suffix, 'TopMetal2', x0, strap_far[0], x1, cg_row + CG_MIDDLE)
         core.label('cg' + suffix, 'Metal3', x0, tracks['cg_drain_own'][0], x1, tracks['cg_drain_own'][1])
         core.label('cs' + suffix, 'Metal3', x0, tracks['cs_drainA'][0], x1, tracks['cs_drainA'][1])
     core.label('vdd', 'Metal2', -2000, tracks['vdd_strap'][0], 2000, tracks['vdd_strap'][1])
