@@ -331,6 +331,10 @@ FINGER_PITCH = 510
 ISLAND_PITCH = 2640
 CROSS_SPACE = 2000
 CROSS_REACH = 9000
+GATE_REACH = 8000
+GATE_TURN = 2500
+RISER = 1200
+LANDING = 3000
 
 
 # Draw into a cell of its own, which the top cell places twice
@@ -382,6 +386,32 @@ def crossing(core, lower, upper, low, high, cut_floor=None):
     core.vias(CUTS[bridge - 1], reach + space + 150, max(y0, cut_floor or y0) + 150, landing - 150, y1 - 150)
 
 
+# Swap the common-source gate nets at the centre line
+# The lower left net rises on TopMetal1 and passes over the upper left net,
+# which runs on Metal2 to Metal4 under it and then falls to the lower right
+# track. The two nets share only that short strip.
+def gate_crossing(core, lower, upper):
+    (b0, b1), (a0, a1) = lower, upper
+    reach, width = GATE_REACH, GATE_TURN
+    rise = (-width // 2 - 1200 - width // 2, -width // 2 - 1200 + width // 2)
+    fall = (-rise[1], -rise[0])
+    drop = (fall[1] + 600, fall[1] + 600 + width)
+
+    # Rising net
+    core.rect('TopMetal1', -reach, b0, rise[1], b1)
+    core.rect('TopMetal1', rise[0], b0, rise[1], a1)
+    core.rect('TopMetal1', rise[0], a0, drop[1], a1)
+    plate(core, 'Metal3', 'TopMetal1', drop[0], a0, drop[1], a1)
+    plate(core, 'Metal3', 'Metal5', drop[1], a0, reach, a1)
+
+    # Falling net
+    plate(core, 'Metal3', 'Metal5', -reach, a0, rise[0] - 300, a1)
+    plate(core, 'Metal2', 'Metal4', rise[0] - 300, a0, fall[1], a1)
+    plate(core, 'Metal3', 'Metal4', fall[0], a0 - 1640, fall[1], a0)
+    plate(core, 'Metal3', 'TopMetal1', fall[0], b0, fall[1], a0 - 1640)
+    core.rect('TopMetal1', fall[0], b0, reach, b1)
+
+
 # Place rppd units with their bodies along y, and return the end boxes of each
 def rppd_units(core, width, length, corners):
     cell = core.pcell('rppd', w=microns(width), l=microns(length))
@@ -428,6 +458,14 @@ def gate_contacts(core, x, y):
         core.rect('Via1', x - 95, y + 90 + 410 * row, x + 95, y + 280 + 410 * row)
 
 
+# Contact a gate strap in two rows from a narrow Metal1 island and lift it to Metal2
+def gate_islands(core, x, y):
+    core.rect('Metal1', x - 105, y + 80, x + 105, y + 780)
+    for row in range(2):
+        core.rect('Cont', x - 80, y + 130 + 340 * row, x + 80, y + 290 + 340 * row)
+        core.rect('Via1', x - 95, y + 130 + 410 * row, x + 95, y + 320 + 410 * row)
+
+
 # Contact a dummy gate strap under Metal1 that is tied to vss
 def dummy_contacts(core, x, y):
     for row in range(3):
@@ -435,32 +473,59 @@ def dummy_contacts(core, x, y):
 
 
 # Draw the common-source pair M3/M4, its gate and drain tracks, CC3 and CN3
+# Each run of same-letter pieces shares one gate plate. A runs rise on a Metal2
+# riser to the A track above the vss bar, and B runs climb in place to the B
+# track on TopMetal1, so the A risers pass under a thick top layer only.
 def draw_cs_half(half, devices, row, fingers, tracks):
     centre = fingers // 2
     inner = centre - 1 - devices['XM3'].ng // 2 - devices['XM4'].ng // 2
     row_left = -(fingers * FINGER_PITCH + 300) // 2
     edge = row_left - 16000
+    gate_a, gate_b = tracks['cs_gateA'], tracks['cs_gateB']
+    plate_low, plate_high = row + 2180, row + 3100
 
     def strip(k):
         return (k - centre) * FINGER_PITCH
 
     # Pieces of four fingers, ABBA from the centre line outward
-    for slot in range(devices['XM3'].ng // 4):
+    slots = devices['XM3'].ng // 4
+    runs = []
+    for slot in range(slots):
+        letter = 'ABBA'[slot % 4]
         first = centre - inner - 4 * (slot + 1)
-        drain, gate = tracks['cs_drain' + 'ABBA'[slot % 4]], tracks['cs_gate' + 'ABBA'[slot % 4]]
-        half.rect('GatPoly', strip(first) + 190, row + 2100, strip(first + 4) - 190, row + 3140)
-        half.rect('Metal2', strip(first + 1) - 145, row + 2140, strip(first + 3) + 145, row + 3250)
+        if runs and runs[-1][0] == letter:
+            runs[-1][1] = first
+        else:
+            runs.append([letter, first, first])
+        drain = tracks['cs_drain' + letter]
+        half.rect('GatPoly', strip(first) + 190, row + 2100, strip(first + 4) - 190, row + 2800)
         for k in (first + 1, first + 3):
             x = strip(k)
             half.rect('Metal1', x - 105, row, x + 105, row + 2000)
-            half.vias('Via1', x - 105, row, x + 105, row + 1930)
-            half.rect('Metal2', x - 150, drain[0], x + 150, row + 1930)
+            half.vias('Via1', x - 105, row, x + 105, row + 1700)
+            half.rect('Metal2', x - 150, drain[0], x + 150, row + 1700)
             half.vias('Via2', x - 150, drain[0], x + 150, drain[1])
-            gate_contacts(half, x, row + 2100)
-            half.rect('Metal2', x - 360, row + 3250, x + 360, gate[1])
-            half.vias('Via2', x - 360, gate[0], x + 360, gate[1])
+            gate_islands(half, x, row + 2100)
         for k in (first, first + 2, first + 4):
             half.rect('Metal1', strip(k) - 80, row + 2000, strip(k) + 80, tracks['vss_bar'][0])
+
+    # Gate plate of each run, lifted to its track
+    for letter, outer, last in runs:
+        left, right = strip(outer + 1) - 145, strip(last + 3) + 145
+        half.rect('Metal2', left, plate_low, right, plate_high)
+        if letter == 'A':
+            middle = strip((outer + last + 4) // 2)
+            half.rect('Metal2', middle - RISER // 2, plate_high, middle + RISER // 2, gate_a[0])
+            half.rect('Metal2', middle - LANDING // 2, gate_a[0], middle + LANDING // 2, gate_a[1])
+            half.vias('Via2', middle - LANDING // 2, gate_a[0], middle + LANDING // 2, gate_a[1])
+        else:
+            plate(half, 'Metal2', 'Metal5', left, plate_low, right, plate_high, inset=0)
+            count = (right - left - 200 + 420) // 840
+            start = snap((left + right) / 2 - (count * 840 - 420) / 2)
+            middle = (plate_low + plate_high) // 2
+            for number in range(count):
+                x = start + number * 840
+                half.rect('TopVia1', x, middle - 210, x + 420, middle + 210)
 
     # End dummy, gate tied to vss
     half.rect('GatPoly', strip(0) + 105, row + 2100, strip(0) + 405, row + 3140)
@@ -478,11 +543,11 @@ def draw_cs_half(half, devices, row, fingers, tracks):
     # Drain and gate tracks
     track(half, 'Metal3', 'Metal4', tracks['cs_drainA'], edge)
     track(half, 'Metal3', 'Metal4', tracks['cs_drainB'], row_left - 5500)
-    track(half, 'Metal3', 'Metal5', tracks['cs_gateA'], row_left - 1000)
-    track(half, 'Metal3', 'Metal5', tracks['cs_gateB'], row_left - 1000)
+    plate(half, 'Metal3', 'Metal5', row_left - 1000, gate_a[0], -GATE_REACH, gate_a[1])
+    half.rect('TopMetal1', row_left - 1000, gate_b[0], -GATE_REACH, gate_b[1])
 
     # CC3 on the gate track of M3
-    top = tracks['cs_gateA'][1]
+    top = gate_a[1]
     coupling = devices['XCC3']
     half.insert(half.pcell('cmim', w=microns(coupling.w), l=microns(coupling.l)), -tracks['gap'] - coupling.w, top)
 
@@ -607,8 +672,8 @@ def draw_lna_input(core, devices):
     row = 12500
     tracks = {
         'vss_strap': (0, 3000), 'cs_drainA': (5000, 7000), 'cs_drainB': (9000, 11000),
-        'vss_bar': (row + 3450, row + 5450), 'cs_gateB': (row + 6000, row + 12000),
-        'cs_gateA': (row + 14000, row + 20000), 'gap': 11000,
+        'vss_bar': (row + 3300, row + 5300), 'cs_gateB': (row + 2010, row + 4010),
+        'cs_gateA': (row + 6500, row + 10500), 'gap': 11000,
     }
     coupling_top = tracks['cs_gateA'][1] + devices['XCC3'].l
     strap_far = (coupling_top - 1040, coupling_top + 5900)
@@ -646,24 +711,31 @@ def draw_lna_input(core, devices):
 
     # Crossings
     crossing(core, tracks['cs_drainA'], tracks['cs_drainB'], 'Metal3', 'Metal4')
-    crossing(core, tracks['cs_gateB'], tracks['cs_gateA'], 'Metal3', 'Metal5')
+    gate_crossing(core, tracks['cs_gateB'], tracks['cs_gateA'])
     crossing(core, tracks['strap_far'], tracks['strap_own'], 'TopMetal1', 'TopMetal1', cut_floor=coupling_top + 900)
     crossing(core, tracks['cg_gateA'], tracks['cg_gateB'], 'Metal3', 'Metal5')
     crossing(core, tracks['cg_drainB'], tracks['cg_drainA'], 'Metal3', 'Metal4')
 
     # Gate bias resistors at the centre, g ends on the crossings, vbcg ends joined
+    # The g4 end of the common-source pair lands on a stack from the TopMetal1
+    # strip of the crossing, above the g3 strip under it.
     bias = devices['XRB1']
     xs = (-3250, -1750, 1250, 2750)
-    for y, gate, towards in ((tracks['cs_gateA'][1] + 1000, tracks['cs_gateA'], -1),
-                             (cg_row + 500, tracks['cg_gateB'], 1)):
+    cs_gate = tracks['cs_gateA']
+    tap = (680, cs_gate[1] + 600, 2320, cs_gate[1] + 2240)
+    core.rect('TopMetal1', tap[0], cs_gate[0], tap[2], tap[3])
+    plate(core, 'Metal2', 'TopMetal1', *tap)
+    for y, gate, towards in ((cs_gate[1] + 3000, cs_gate, -1), (cg_row + 500, tracks['cg_gateB'], 1)):
         units = rppd_units(core, bias.w, bias.l, [(x, y) for x in xs])
         gate_end, vbcg_end = (0, 1) if towards < 0 else (1, 0)
         for number in (1, 2):
             end = units[number][gate_end]
             core.vias('Via1', end.left, end.bottom, end.right, end.top)
-            low, high = (gate[1] - 3000, end.top) if towards < 0 else (end.bottom, gate[1])
-            core.rect('Metal2', end.left, low, end.right, high)
-            core.vias('Via2', end.left, gate[1] - 3000, end.right, gate[1])
+            if towards > 0:
+                core.rect('Metal2', end.left, end.bottom, end.right, gate[1])
+                core.vias('Via2', end.left, gate[1] - 3000, end.right, gate[1])
+            else:
+                core.rect('Metal2', end.left, gate[0] if number == 1 else tap[1], end.right, end.top)
             end = units[number][vbcg_end]
             core.vias('Via1', end.left, end.bottom, end.right, end.top)
         joined = units[1][vbcg_end], units[2][vbcg_end]
