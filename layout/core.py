@@ -334,7 +334,6 @@ CROSS_REACH = 9000
 GATE_REACH = 8000
 GATE_TURN = 2500
 RISER = 1200
-LANDING = 3000
 
 
 # Draw into a cell of its own, which the top cell places twice
@@ -407,9 +406,8 @@ def gate_crossing(core, lower, upper):
     # Falling net
     plate(core, 'Metal3', 'Metal5', -reach, a0, rise[0] - 300, a1)
     plate(core, 'Metal2', 'Metal4', rise[0] - 300, a0, fall[1], a1)
-    plate(core, 'Metal3', 'Metal4', fall[0], a0 - 1640, fall[1], a0)
-    plate(core, 'Metal3', 'TopMetal1', fall[0], b0, fall[1], a0 - 1640)
-    core.rect('TopMetal1', fall[0], b0, reach, b1)
+    plate(core, 'Metal3', 'Metal5', fall[0], b1, fall[1], a0)
+    plate(core, 'Metal3', 'TopMetal1', fall[0], b0, reach, b1)
 
 
 # Place rppd units with their bodies along y, and return the end boxes of each
@@ -458,12 +456,13 @@ def gate_contacts(core, x, y):
         core.rect('Via1', x - 95, y + 90 + 410 * row, x + 95, y + 280 + 410 * row)
 
 
-# Contact a gate strap in two rows from a narrow Metal1 island and lift it to Metal2
+# Join the two gates beside a drain strip, contact them from a narrow Metal1 island and lift it to Metal2
+# The island sits 280 nm above the drain strip's end to keep Cgd down.
 def gate_islands(core, x, y):
-    core.rect('Metal1', x - 105, y + 80, x + 105, y + 780)
+    core.rect('Metal1', x - 105, y + 180, x + 105, y + 880)
     for row in range(2):
-        core.rect('Cont', x - 80, y + 130 + 340 * row, x + 80, y + 290 + 340 * row)
-        core.rect('Via1', x - 95, y + 130 + 410 * row, x + 95, y + 320 + 410 * row)
+        core.rect('Cont', x - 80, y + 230 + 340 * row, x + 80, y + 390 + 340 * row)
+        core.rect('Via1', x - 95, y + 230 + 410 * row, x + 95, y + 420 + 410 * row)
 
 
 # Contact a dummy gate strap under Metal1 that is tied to vss
@@ -482,7 +481,10 @@ def draw_cs_half(half, devices, row, fingers, tracks):
     row_left = -(fingers * FINGER_PITCH + 300) // 2
     edge = row_left - 16000
     gate_a, gate_b = tracks['cs_gateA'], tracks['cs_gateB']
-    plate_low, plate_high = row + 2180, row + 3100
+
+    # Under CC3 its own bottom plate carries the A track, so the track drops Metal3 there
+    under = (-tracks['gap'] - devices['XCC3'].w, -tracks['gap'])
+    plate_low, plate_high = row + 2280, row + 3100
 
     def strip(k):
         return (k - centre) * FINGER_PITCH
@@ -498,7 +500,7 @@ def draw_cs_half(half, devices, row, fingers, tracks):
         else:
             runs.append([letter, first, first])
         drain = tracks['cs_drain' + letter]
-        half.rect('GatPoly', strip(first) + 190, row + 2100, strip(first + 4) - 190, row + 2800)
+        half.rect('GatPoly', strip(first) + 190, row + 2100, strip(first + 4) - 190, row + 2900)
         for k in (first + 1, first + 3):
             x = strip(k)
             half.rect('Metal1', x - 105, row, x + 105, row + 2000)
@@ -511,16 +513,18 @@ def draw_cs_half(half, devices, row, fingers, tracks):
 
     # Gate plate of each run, lifted to its track
     for letter, outer, last in runs:
-        left, right = strip(outer + 1) - 145, strip(last + 3) + 145
+        left, right = strip(outer + 1) - 100, strip(last + 3) + 100
         half.rect('Metal2', left, plate_low, right, plate_high)
         if letter == 'A':
             middle = strip((outer + last + 4) // 2)
-            half.rect('Metal2', middle - RISER // 2, plate_high, middle + RISER // 2, gate_a[0])
-            half.rect('Metal2', middle - LANDING // 2, gate_a[0], middle + LANDING // 2, gate_a[1])
-            half.vias('Via2', middle - LANDING // 2, gate_a[0], middle + LANDING // 2, gate_a[1])
+            plate(half, 'Metal2', 'Metal3', left, plate_low, right, plate_high, inset=0)
+            half.rect('Metal3', middle - RISER // 2, plate_high, middle + RISER // 2, gate_a[0])
+            if under[0] < middle < under[1]:
+                plate(half, 'Metal3', 'Metal4', middle - RISER // 2, gate_a[0], middle + RISER // 2, gate_a[1])
         else:
-            plate(half, 'Metal2', 'Metal5', left, plate_low, right, plate_high, inset=0)
-            count = (right - left - 200 + 420) // 840
+            plate(half, 'Metal2', 'Metal2', left, plate_low, right, plate_high)
+            plate(half, 'Metal2', 'Metal5', left + 250, plate_low, right - 250, plate_high, inset=0)
+            count = (right - left - 700 + 420) // 840
             start = snap((left + right) / 2 - (count * 840 - 420) / 2)
             middle = (plate_low + plate_high) // 2
             for number in range(count):
@@ -543,13 +547,16 @@ def draw_cs_half(half, devices, row, fingers, tracks):
     # Drain and gate tracks
     track(half, 'Metal3', 'Metal4', tracks['cs_drainA'], edge)
     track(half, 'Metal3', 'Metal4', tracks['cs_drainB'], row_left - 5500)
-    plate(half, 'Metal3', 'Metal5', row_left - 1000, gate_a[0], -GATE_REACH, gate_a[1])
+    plate(half, 'Metal3', 'Metal5', row_left - 1000, gate_a[0], under[0], gate_a[1])
+    plate(half, 'Metal4', 'Metal5', under[0], gate_a[0], under[1], gate_a[1])
+    plate(half, 'Metal3', 'Metal5', under[1], gate_a[0], -GATE_REACH, gate_a[1])
     half.rect('TopMetal1', row_left - 1000, gate_b[0], -GATE_REACH, gate_b[1])
 
-    # CC3 on the gate track of M3
+    # CC3 with its bottom plate over the gate track of M3
     top = gate_a[1]
     coupling = devices['XCC3']
-    half.insert(half.pcell('cmim', w=microns(coupling.w), l=microns(coupling.l)), -tracks['gap'] - coupling.w, top)
+    half.insert(half.pcell('cmim', w=microns(coupling.w), l=microns(coupling.l)), -tracks['gap'] - coupling.w,
+                tracks['coupling'])
 
     # CN3 beside it, top plate dropped to the csn track past the row end
     neutral = devices['XCN3']
@@ -672,10 +679,10 @@ def draw_lna_input(core, devices):
     row = 12500
     tracks = {
         'vss_strap': (0, 3000), 'cs_drainA': (5000, 7000), 'cs_drainB': (9000, 11000),
-        'vss_bar': (row + 3300, row + 5300), 'cs_gateB': (row + 2010, row + 4010),
-        'cs_gateA': (row + 6500, row + 10500), 'gap': 11000,
+        'vss_bar': (row + 3300, row + 5300), 'cs_gateB': (row + 2050, row + 3690),
+        'cs_gateA': (row + 6500, row + 10500), 'coupling': row + 7100, 'gap': 11000,
     }
-    coupling_top = tracks['cs_gateA'][1] + devices['XCC3'].l
+    coupling_top = tracks['coupling'] + devices['XCC3'].l
     strap_far = (coupling_top - 1040, coupling_top + 5900)
     cg_row = strap_far[1] + CROSS_SPACE + 6000
     tracks.update({
