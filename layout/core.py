@@ -333,7 +333,8 @@ CROSS_SPACE = 2000
 CROSS_REACH = 9000
 GATE_REACH = 8000
 GATE_TURN = 2500
-RISER = 1200
+RISER = 2000
+CS_PIECE = 8
 
 
 # Draw into a cell of its own, which the top cell places twice
@@ -456,13 +457,13 @@ def gate_contacts(core, x, y):
         core.rect('Via1', x - 95, y + 90 + 410 * row, x + 95, y + 280 + 410 * row)
 
 
-# Join the two gates beside a drain strip, contact them from a narrow Metal1 island and lift it to Metal2
+# Contact the gate strap from a narrow Metal1 island and lift its top to Metal2
 # The island sits 280 nm above the drain strip's end to keep Cgd down.
 def gate_islands(core, x, y):
     core.rect('Metal1', x - 105, y + 180, x + 105, y + 880)
     for row in range(2):
         core.rect('Cont', x - 80, y + 230 + 340 * row, x + 80, y + 390 + 340 * row)
-        core.rect('Via1', x - 95, y + 230 + 410 * row, x + 95, y + 420 + 410 * row)
+    core.rect('Via1', x - 95, y + 640, x + 95, y + 830)
 
 
 # Contact a dummy gate strap under Metal1 that is tied to vss
@@ -472,9 +473,9 @@ def dummy_contacts(core, x, y):
 
 
 # Draw the common-source pair M3/M4, its gate and drain tracks, CC3 and CN3
-# Each run of same-letter pieces shares one gate plate. A runs rise on a Metal2
+# Each run of same-letter pieces shares one gate bar. A runs rise on a Metal3
 # riser to the A track above the vss bar, and B runs climb in place to the B
-# track on TopMetal1, so the A risers pass under a thick top layer only.
+# track on TopMetal1, so the A risers pass under the top layer only.
 def draw_cs_half(half, devices, row, fingers, tracks):
     centre = fingers // 2
     inner = centre - 1 - devices['XM3'].ng // 2 - devices['XM4'].ng // 2
@@ -484,52 +485,52 @@ def draw_cs_half(half, devices, row, fingers, tracks):
 
     # Under CC3 its own bottom plate carries the A track, so the track drops Metal3 there
     under = (-tracks['gap'] - devices['XCC3'].w, -tracks['gap'])
-    plate_low, plate_high = row + 2280, row + 3100
+    bar_low, bar_high = row + 2690, row + 2980
 
     def strip(k):
         return (k - centre) * FINGER_PITCH
 
-    # Pieces of four fingers, ABBA from the centre line outward
-    slots = devices['XM3'].ng // 4
+    # Pieces of eight fingers, ABBA from the centre line outward
+    slots = devices['XM3'].ng // CS_PIECE
     runs = []
     for slot in range(slots):
         letter = 'ABBA'[slot % 4]
-        first = centre - inner - 4 * (slot + 1)
+        first = centre - inner - CS_PIECE * (slot + 1)
         if runs and runs[-1][0] == letter:
             runs[-1][1] = first
         else:
             runs.append([letter, first, first])
         drain = tracks['cs_drain' + letter]
-        half.rect('GatPoly', strip(first) + 190, row + 2100, strip(first + 4) - 190, row + 2900)
-        for k in (first + 1, first + 3):
+        for k in range(first, first + CS_PIECE, 4):
+            half.rect('GatPoly', strip(k) + 190, row + 2100, strip(k + 4) - 190, row + 2900)
+        for k in range(first + 1, first + CS_PIECE, 2):
             x = strip(k)
             half.rect('Metal1', x - 105, row, x + 105, row + 2000)
-            half.vias('Via1', x - 105, row, x + 105, row + 1700)
-            half.rect('Metal2', x - 150, drain[0], x + 150, row + 1700)
+            half.vias('Via1', x - 105, row, x + 105, row + 1930)
+            half.rect('Metal2', x - 150, drain[0], x + 150, row + 1930)
             half.vias('Via2', x - 150, drain[0], x + 150, drain[1])
             gate_islands(half, x, row + 2100)
-        for k in (first, first + 2, first + 4):
+        for k in range(first, first + CS_PIECE + 1, 2):
             half.rect('Metal1', strip(k) - 80, row + 2000, strip(k) + 80, tracks['vss_bar'][0])
 
-    # Gate plate of each run, lifted to its track
+    # Gate bar of each run, lifted to its track
     for letter, outer, last in runs:
-        left, right = strip(outer + 1) - 100, strip(last + 3) + 100
-        half.rect('Metal2', left, plate_low, right, plate_high)
+        left, right = strip(outer + 1) - 100, strip(last + CS_PIECE - 1) + 100
         if letter == 'A':
-            middle = strip((outer + last + 4) // 2)
-            plate(half, 'Metal2', 'Metal3', left, plate_low, right, plate_high, inset=0)
-            half.rect('Metal3', middle - RISER // 2, plate_high, middle + RISER // 2, gate_a[0])
+            middle = strip((outer + last + CS_PIECE) // 2)
+            plate(half, 'Metal2', 'Metal3', left, bar_low, right, bar_high, inset=0)
+            half.rect('Metal3', middle - RISER // 2, bar_high, middle + RISER // 2, gate_a[0])
             if under[0] < middle < under[1]:
                 plate(half, 'Metal3', 'Metal4', middle - RISER // 2, gate_a[0], middle + RISER // 2, gate_a[1])
         else:
-            plate(half, 'Metal2', 'Metal2', left, plate_low, right, plate_high)
-            plate(half, 'Metal2', 'Metal5', left + 250, plate_low, right - 250, plate_high, inset=0)
+            half.rect('Metal2', left, bar_low, right, bar_high)
+            half.vias('Via2', left + 250, bar_low, right - 250, bar_high)
+            plate(half, 'Metal3', 'Metal5', left + 250, row + 2280, right - 250, row + 3100, inset=0)
             count = (right - left - 700 + 420) // 840
             start = snap((left + right) / 2 - (count * 840 - 420) / 2)
-            middle = (plate_low + plate_high) // 2
             for number in range(count):
                 x = start + number * 840
-                half.rect('TopVia1', x, middle - 210, x + 420, middle + 210)
+                half.rect('TopVia1', x, row + 2480, x + 420, row + 2900)
 
     # End dummy, gate tied to vss
     half.rect('GatPoly', strip(0) + 105, row + 2100, strip(0) + 405, row + 3140)
@@ -545,7 +546,10 @@ def draw_cs_half(half, devices, row, fingers, tracks):
     half.insert(tie, row_left - 3000, vss_bar[0] + 700)
 
     # Drain and gate tracks
+    # The outer drain track adds Metal5 for lower resistance, and stops it short of the crossing's landing.
     track(half, 'Metal3', 'Metal4', tracks['cs_drainA'], edge)
+    plate(half, 'Metal4', 'Metal5', edge, tracks['cs_drainA'][0], -CROSS_REACH - CROSS_SPACE - 5000,
+          tracks['cs_drainA'][1])
     track(half, 'Metal3', 'Metal4', tracks['cs_drainB'], row_left - 5500)
     plate(half, 'Metal3', 'Metal5', row_left - 1000, gate_a[0], under[0], gate_a[1])
     plate(half, 'Metal4', 'Metal5', under[0], gate_a[0], under[1], gate_a[1])
@@ -670,10 +674,10 @@ def draw_cg_half(half, devices, row, edge, tracks):
 # centre line outward, which the mirror makes common-centroid, and every net
 # of a pair changes tracks at the centre line. A is the p device of a pair.
 def draw_lna_input(core, devices):
-    for name in ('XM1', 'XM3'):
+    for name, piece in (('XM1', 4), ('XM3', CS_PIECE)):
         device = devices[name]
-        if device.w != 2000 * device.ng or device.l != 130 or device.ng % 8:
-            raise ValueError(f'{name}: the floorplan is drawn for 2 um fingers of 0.13 um, pieces of 4 on each half')
+        if device.w != 2000 * device.ng or device.l != 130 or device.ng % (2 * piece):
+            raise ValueError(f'{name}: the floorplan is drawn for 2 um fingers of 0.13 um, pieces of {piece} on each half')
 
     # Tracks, bottom up
     row = 12500
