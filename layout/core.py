@@ -331,6 +331,10 @@ FINGER_PITCH = 510
 ISLAND_PITCH = 2640
 CROSS_SPACE = 2000
 CROSS_REACH = 9000
+GATE_REACH = 8000
+GATE_TURN = 2500
+RISER = 2000
+CS_PIECE = 8
 
 # Common-gate rows, in nm from the lower row's active
 CG_INNER = 13500
@@ -391,6 +395,31 @@ def crossing(core, lower, upper, low, high, cut_floor=None):
     core.vias(CUTS[bridge - 1], reach + space + 150, max(y0, cut_floor or y0) + 150, landing - 150, y1 - 150)
 
 
+# Swap the common-source gate nets at the centre line
+# The lower left net rises on TopMetal1 and passes over the upper left net,
+# which runs on Metal2 to Metal4 under it and then falls to the lower right
+# track. The two nets share only that short strip.
+def gate_crossing(core, lower, upper):
+    (b0, b1), (a0, a1) = lower, upper
+    reach, width = GATE_REACH, GATE_TURN
+    rise = (-width // 2 - 1200 - width // 2, -width // 2 - 1200 + width // 2)
+    fall = (-rise[1], -rise[0])
+    drop = (fall[1] + 600, fall[1] + 600 + width)
+
+    # Rising net
+    core.rect('TopMetal1', -reach, b0, rise[1], b1)
+    core.rect('TopMetal1', rise[0], b0, rise[1], a1)
+    core.rect('TopMetal1', rise[0], a0, drop[1], a1)
+    plate(core, 'Metal3', 'TopMetal1', drop[0], a0, drop[1], a1)
+    plate(core, 'Metal3', 'Metal5', drop[1], a0, reach, a1)
+
+    # Falling net
+    plate(core, 'Metal3', 'Metal5', -reach, a0, rise[0] - 300, a1)
+    plate(core, 'Metal2', 'Metal4', rise[0] - 300, a0, fall[1], a1)
+    plate(core, 'Metal3', 'Metal5', fall[0], b1, fall[1], a0)
+    plate(core, 'Metal3', 'TopMetal1', fall[0], b0, reach, b1)
+
+
 # Place rppd units with their bodies along y, and return the end boxes of each
 def rppd_units(core, width, length, corners):
     cell = core.pcell('rppd', w=microns(width), l=microns(length))
@@ -437,6 +466,15 @@ def gate_contacts(core, x, y):
         core.rect('Via1', x - 95, y + 90 + 410 * row, x + 95, y + 280 + 410 * row)
 
 
+# Contact the gate strap from a narrow Metal1 island and lift its top to Metal2
+# The island sits 280 nm above the drain strip's end to keep Cgd down.
+def gate_islands(core, x, y):
+    core.rect('Metal1', x - 105, y + 180, x + 105, y + 880)
+    for row in range(2):
+        core.rect('Cont', x - 80, y + 230 + 340 * row, x + 80, y + 390 + 340 * row)
+    core.rect('Via1', x - 95, y + 640, x + 95, y + 830)
+
+
 # Contact a dummy gate strap under Metal1 that is tied to vss
 def dummy_contacts(core, x, y):
     for row in range(3):
@@ -444,32 +482,64 @@ def dummy_contacts(core, x, y):
 
 
 # Draw the common-source pair M3/M4, its gate and drain tracks, CC3 and CN3
+# Each run of same-letter pieces shares one gate bar. A runs rise on a Metal3
+# riser to the A track above the vss bar, and B runs climb in place to the B
+# track on TopMetal1, so the A risers pass under the top layer only.
 def draw_cs_half(half, devices, row, fingers, tracks):
     centre = fingers // 2
     inner = centre - 1 - devices['XM3'].ng // 2 - devices['XM4'].ng // 2
     row_left = -(fingers * FINGER_PITCH + 300) // 2
     edge = row_left - 16000
+    gate_a, gate_b = tracks['cs_gateA'], tracks['cs_gateB']
+
+    # Under CC3 its own bottom plate carries the A track, so the track drops Metal3 there
+    under = (-tracks['gap'] - devices['XCC3'].w, -tracks['gap'])
+    bar_low, bar_high = row + 2690, row + 2980
 
     def strip(k):
         return (k - centre) * FINGER_PITCH
 
-    # Pieces of four fingers, ABBA from the centre line outward
-    for slot in range(devices['XM3'].ng // 4):
-        first = centre - inner - 4 * (slot + 1)
-        drain, gate = tracks['cs_drain' + 'ABBA'[slot % 4]], tracks['cs_gate' + 'ABBA'[slot % 4]]
-        half.rect('GatPoly', strip(first) + 190, row + 2100, strip(first + 4) - 190, row + 3140)
-        half.rect('Metal2', strip(first + 1) - 145, row + 2140, strip(first + 3) + 145, row + 3250)
-        for k in (first + 1, first + 3):
+    # Pieces of eight fingers, ABBA from the centre line outward
+    slots = devices['XM3'].ng // CS_PIECE
+    runs = []
+    for slot in range(slots):
+        letter = 'ABBA'[slot % 4]
+        first = centre - inner - CS_PIECE * (slot + 1)
+        if runs and runs[-1][0] == letter:
+            runs[-1][1] = first
+        else:
+            runs.append([letter, first, first])
+        drain = tracks['cs_drain' + letter]
+        for k in range(first, first + CS_PIECE, 4):
+            half.rect('GatPoly', strip(k) + 190, row + 2100, strip(k + 4) - 190, row + 2900)
+        for k in range(first + 1, first + CS_PIECE, 2):
             x = strip(k)
             half.rect('Metal1', x - 105, row, x + 105, row + 2000)
             half.vias('Via1', x - 105, row, x + 105, row + 1930)
             half.rect('Metal2', x - 150, drain[0], x + 150, row + 1930)
             half.vias('Via2', x - 150, drain[0], x + 150, drain[1])
-            gate_contacts(half, x, row + 2100)
-            half.rect('Metal2', x - 360, row + 3250, x + 360, gate[1])
-            half.vias('Via2', x - 360, gate[0], x + 360, gate[1])
-        for k in (first, first + 2, first + 4):
+            gate_islands(half, x, row + 2100)
+        for k in range(first, first + CS_PIECE + 1, 2):
             half.rect('Metal1', strip(k) - 80, row + 2000, strip(k) + 80, tracks['vss_bar'][0])
+
+    # Gate bar of each run, lifted to its track
+    for letter, outer, last in runs:
+        left, right = strip(outer + 1) - 100, strip(last + CS_PIECE - 1) + 100
+        if letter == 'A':
+            middle = strip((outer + last + CS_PIECE) // 2)
+            plate(half, 'Metal2', 'Metal3', left, bar_low, right, bar_high, inset=0)
+            half.rect('Metal3', middle - RISER // 2, bar_high, middle + RISER // 2, gate_a[0])
+            if under[0] < middle < under[1]:
+                plate(half, 'Metal3', 'Metal4', middle - RISER // 2, gate_a[0], middle + RISER // 2, gate_a[1])
+        else:
+            half.rect('Metal2', left, bar_low, right, bar_high)
+            half.vias('Via2', left + 250, bar_low, right - 250, bar_high)
+            plate(half, 'Metal3', 'Metal5', left + 250, row + 2280, right - 250, row + 3100, inset=0)
+            count = (right - left - 700 + 420) // 840
+            start = snap((left + right) / 2 - (count * 840 - 420) / 2)
+            for number in range(count):
+                x = start + number * 840
+                half.rect('TopVia1', x, row + 2480, x + 420, row + 2900)
 
     # End dummy, gate tied to vss
     half.rect('GatPoly', strip(0) + 105, row + 2100, strip(0) + 405, row + 3140)
@@ -485,15 +555,21 @@ def draw_cs_half(half, devices, row, fingers, tracks):
     half.insert(tie, row_left - 3000, vss_bar[0] + 700)
 
     # Drain and gate tracks
+    # The outer drain track adds Metal5 for lower resistance, and stops it short of the crossing's landing.
     track(half, 'Metal3', 'Metal4', tracks['cs_drainA'], edge)
+    plate(half, 'Metal4', 'Metal5', edge, tracks['cs_drainA'][0], -CROSS_REACH - CROSS_SPACE - 5000,
+          tracks['cs_drainA'][1])
     track(half, 'Metal3', 'Metal4', tracks['cs_drainB'], row_left - 5500)
-    track(half, 'Metal3', 'Metal5', tracks['cs_gateA'], row_left - 1000)
-    track(half, 'Metal3', 'Metal5', tracks['cs_gateB'], row_left - 1000)
+    plate(half, 'Metal3', 'Metal5', row_left - 1000, gate_a[0], under[0], gate_a[1])
+    plate(half, 'Metal4', 'Metal5', under[0], gate_a[0], under[1], gate_a[1])
+    plate(half, 'Metal3', 'Metal5', under[1], gate_a[0], -GATE_REACH, gate_a[1])
+    half.rect('TopMetal1', row_left - 1000, gate_b[0], -GATE_REACH, gate_b[1])
 
-    # CC3 on the gate track of M3
-    top = tracks['cs_gateA'][1]
+    # CC3 with its bottom plate over the gate track of M3
+    top = gate_a[1]
     coupling = devices['XCC3']
-    half.insert(half.pcell('cmim', w=microns(coupling.w), l=microns(coupling.l)), -tracks['gap'] - coupling.w, top)
+    half.insert(half.pcell('cmim', w=microns(coupling.w), l=microns(coupling.l)), -tracks['gap'] - coupling.w,
+                tracks['coupling'])
 
     # CN3 beside it, top plate dropped to the csn track past the row end
     neutral = devices['XCN3']
@@ -669,19 +745,19 @@ def swap(core, lower, upper, layers, rise, fall, ends, bridge, landing=1500):
 # centre line outward, which the mirror makes common-centroid, and every net
 # of a pair changes tracks at the centre line. A is the p device of a pair.
 def draw_lna_input(core, devices):
-    for name in ('XM1', 'XM3'):
+    for name, piece in (('XM1', 4), ('XM3', CS_PIECE)):
         device = devices[name]
-        if device.w != 2000 * device.ng or device.l != 130 or device.ng % 8:
-            raise ValueError(f'{name}: the floorplan is drawn for 2 um fingers of 0.13 um, pieces of 4 on each half')
+        if device.w != 2000 * device.ng or device.l != 130 or device.ng % (2 * piece):
+            raise ValueError(f'{name}: the floorplan is drawn for 2 um fingers of 0.13 um, pieces of {piece} on each half')
 
     # Tracks, bottom up
     row = 12500
     tracks = {
         'vss_strap': (0, 3000), 'cs_drainA': (5000, 7000), 'cs_drainB': (9000, 11000),
-        'vss_bar': (row + 3450, row + 5450), 'cs_gateB': (row + 6000, row + 12000),
-        'cs_gateA': (row + 14000, row + 20000), 'gap': 11000,
+        'vss_bar': (row + 3300, row + 5300), 'cs_gateB': (row + 2050, row + 3690),
+        'cs_gateA': (row + 6500, row + 10500), 'coupling': row + 7100, 'gap': 11000,
     }
-    coupling_top = tracks['cs_gateA'][1] + devices['XCC3'].l
+    coupling_top = tracks['coupling'] + devices['XCC3'].l
     strap_far = (coupling_top - 1040, coupling_top + 1500)
     cg_row = coupling_top + 9000
     tracks['strap_far'] = strap_far
@@ -711,7 +787,8 @@ def draw_lna_input(core, devices):
 
     # Crossings
     crossing(core, tracks['cs_drainA'], tracks['cs_drainB'], 'Metal3', 'Metal4')
-    crossing(core, tracks['cs_gateB'], tracks['cs_gateA'], 'Metal3', 'Metal5')
+    gate_crossing(core, tracks['cs_gateB'], tracks['cs_gateA'])
+
     # The straps cross in a band at the row's height, above the drain tracks, so no strap lies over
     # one drain's crossing and not over the other's.
     band = (cg_row - 1000, tracks['cg_strap_own'][1])
@@ -724,29 +801,28 @@ def draw_lna_input(core, devices):
          (-10500, -8000), (CG_DRAIN_END, CG_DRAIN_END), 'Metal5')
 
     # Gate bias resistors of M3/M4 at the centre, g ends on the crossing, vbcg ends joined
+    # The g4 end lands on a stack from the TopMetal1 strip of the crossing, above the g3 strip under it.
     bias = devices['XRB1']
-    xs = (-3250, -1750, 1250, 2750)
-    for y, gate, towards in ((tracks['cs_gateA'][1] + 1000, tracks['cs_gateA'], -1),):
-        units = rppd_units(core, bias.w, bias.l, [(x, y) for x in xs])
-        gate_end, vbcg_end = (0, 1) if towards < 0 else (1, 0)
-        for number in (1, 2):
-            end = units[number][gate_end]
-            core.vias('Via1', end.left, end.bottom, end.right, end.top)
-            low, high = (gate[1] - 3000, end.top) if towards < 0 else (end.bottom, gate[1])
-            core.rect('Metal2', end.left, low, end.right, high)
-            core.vias('Via2', end.left, gate[1] - 3000, end.right, gate[1])
-            end = units[number][vbcg_end]
-            core.vias('Via1', end.left, end.bottom, end.right, end.top)
-        joined = units[1][vbcg_end], units[2][vbcg_end]
-        core.rect('Metal2', joined[0].left, joined[0].bottom, joined[1].right, joined[0].top)
-        for number, outward in ((0, -1), (3, 1)):
-            short_dummy(core, units[number], outward)
-        tie = units[0][0].bottom - 700
-        for number in (0, 3):
-            end = units[number][0]
-            core.rect('Metal1', end.left, min(tie, end.bottom), end.right, max(tie + 260, end.top))
-        core.rect('Metal1', units[0][0].left, tie, units[3][0].right, tie + 300)
-        vbcg_low = units[1][1].bottom
+    cs_gate = tracks['cs_gateA']
+    tap = (680, cs_gate[1] + 600, 2320, cs_gate[1] + 2240)
+    core.rect('TopMetal1', tap[0], cs_gate[0], tap[2], tap[3])
+    plate(core, 'Metal2', 'TopMetal1', *tap)
+    units = rppd_units(core, bias.w, bias.l, [(x, cs_gate[1] + 3000) for x in (-3250, -1750, 1250, 2750)])
+    for number in (1, 2):
+        gate_end, vbcg_end = units[number]
+        core.vias('Via1', gate_end.left, gate_end.bottom, gate_end.right, gate_end.top)
+        core.rect('Metal2', gate_end.left, cs_gate[0] if number == 1 else tap[1], gate_end.right, gate_end.top)
+        core.vias('Via1', vbcg_end.left, vbcg_end.bottom, vbcg_end.right, vbcg_end.top)
+    joined = units[1][1], units[2][1]
+    core.rect('Metal2', joined[0].left, joined[0].bottom, joined[1].right, joined[0].top)
+    for number, outward in ((0, -1), (3, 1)):
+        short_dummy(core, units[number], outward)
+    tie = units[0][0].bottom - 700
+    for number in (0, 3):
+        end = units[number][0]
+        core.rect('Metal1', end.left, min(tie, end.bottom), end.right, max(tie + 260, end.top))
+    core.rect('Metal1', units[0][0].left, tie, units[3][0].right, tie + 300)
+    vbcg_low = units[1][1].bottom
 
     # vbcg up the centre line to RB1/RB2, on Metal1 through the crossings, and the dummies' tie to vss
     vbcg_turn = coupling_top - 3000
