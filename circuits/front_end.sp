@@ -4,13 +4,13 @@
 
 * input shunt inductors
 * Lin is the DC path of M1/M2 and resonates the 1.8 pF of the extracted input node
-xlinp inp vss inductor ind=0.395n
-xlinn inn vss inductor ind=0.395n
+xlinp inp vss inductor ind=0.39n
+xlinn inn vss inductor ind=0.39n
 
 * input stage with its tuned loads
 xin inp inn cgp cgn csp csn vbcg vdd vss lna_input
-xl1p vdd cgp inductor ind=2.25n
-xl1n vdd cgn inductor ind=2.25n
-xl3p vdd csp inductor ind=0.812n
-xl3n vdd csn inductor ind=0.812n
+xl1p vdd cgp inductor ind=2.15n
+xl1n vdd cgn inductor ind=2.15n
+xl3p vdd csp inductor ind=0.80n
+xl3n vdd csn inductor ind=0.80n
 .ends front_end

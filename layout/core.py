@@ -341,7 +341,7 @@ CG_INNER = 13500
 CG_BUS = (2140, 5000)
 CG_DRAIN = (-7000, -3000)
 CG_MIDDLE = 8000
-CG_STRAP = 2400
+CG_STRAP = 1850
 CG_GATE_END = 6000
 CG_DRAIN_END = 12000
 
@@ -610,16 +610,16 @@ def draw_cg_row(half, name, islands, inner):
         row.rect('GatPoly', left, 2100, right, 3140)
         for x in xs[0::2]:
             row.rect('Metal1', x - 105, 0, x + 105, 2000)
-            row.vias('Via1', x - 105, 0, x + 105, 1890)
+            row.vias('Via1', x - 105, 0, x + 105, 1600)
             gate_contacts(row, x, 2100)
 
         # Sources straight up to TopMetal1 over the island, the cuts as dense as the rules allow
         # The straps' TopMetal1 encloses the TopVia1 array, so only Metal5 bounds it.
-        plate(row, 'Metal2', 'Metal5', left - 5, 0, right + 5, 1890, inset=0)
-        row.rect('TopMetal1', left - 5, 0, right + 5, 1890)
+        plate(row, 'Metal2', 'Metal5', left - 5, 0, right + 5, 1600, inset=0)
+        row.rect('TopMetal1', left - 5, 0, right + 5, 1600)
         for i in range(3):
             for j in range(2):
-                x, y = left + 135 + 840 * i, 265 + 840 * j
+                x, y = left + 135 + 840 * i, 130 + 840 * j
                 row.rect('TopVia1', x, y, x + 420, y + 420)
 
         # Drains down to a bar under the island and one riser at its middle
@@ -661,11 +661,11 @@ def draw_cg_half(half, devices, row, edge, tracks):
     strap_own = (strap_far[0], row + CG_STRAP)
     strap_other = (row + upper - CG_STRAP, row + upper + 500)
     half.rect('TopMetal1', edge, strap_far[0], -CROSS_REACH - CROSS_SPACE, strap_far[1])
-    half.rect('TopMetal1', -outer - 500, strap_far[0], -CROSS_REACH - CROSS_SPACE, strap_own[1])
+    half.rect('TopMetal1', -outer - 500, row - 1000, -CROSS_REACH - CROSS_SPACE, strap_own[1])
     doubled = -CROSS_REACH - CROSS_SPACE - 3000
     half.rect('TopMetal2', edge, strap_far[0], doubled, row + CG_MIDDLE)
     half.vias('TopVia2', edge + 500, strap_far[0], doubled - 500, strap_far[1])
-    half.vias('TopVia2', -outer, strap_far[1], doubled - 500, row + CG_STRAP)
+    half.vias('TopVia2', -outer, row - 1000, doubled - 500, row + CG_STRAP)
     half.rect('TopMetal1', -outer - 500, strap_other[0], -CROSS_REACH - CROSS_SPACE, strap_other[1])
     tracks.update({'cg_strap_own': strap_own, 'cg_strap_other': strap_other, 'cg_drain_own': drain_own,
                    'cg_drain_other': drain_other})
