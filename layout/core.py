@@ -800,6 +800,9 @@ def draw_lna_input(core, devices):
     swap(core, tracks['cg_drain_own'], tracks['cg_drain_other'], ('Metal3', 'Metal4'), (8000, 10500, 'Metal4', 'Metal4'),
          (-10500, -8000), (CG_DRAIN_END, CG_DRAIN_END), 'Metal5')
 
+    # Metal4 under the falling drain's bridge above the lower track, so both drains pass the gate buses alike
+    core.rect('Metal4', -10500, tracks['cg_drain_own'][1] + 300, -8000, tracks['cg_drain_other'][1])
+
     # Gate bias resistors of M3/M4 at the centre, g ends on the crossing, vbcg ends joined
     # The g4 end lands on a stack from the TopMetal1 strip of the crossing, above the g3 strip under it.
     bias = devices['XRB1']
