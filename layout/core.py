@@ -797,11 +797,19 @@ def draw_lna_input(core, devices):
     swap(core, (cg_row + CG_BUS[0], cg_row + CG_BUS[1]),
          (cg_row + 2 * CG_MIDDLE - CG_BUS[1], cg_row + 2 * CG_MIDDLE - CG_BUS[0]),
          ('Metal2', 'Metal3'), (2000, 5000, 'Metal2', 'Metal3'), (-5000, -2000), (CG_GATE_END, CG_GATE_END), 'Metal4')
-    swap(core, tracks['cg_drain_own'], tracks['cg_drain_other'], ('Metal3', 'Metal4'), (8000, 10500, 'Metal4', 'Metal4'),
-         (-10500, -8000), (CG_DRAIN_END, CG_DRAIN_END), 'Metal5')
-
-    # Metal4 under the falling drain's bridge above the lower track, so both drains pass the gate buses alike
-    core.rect('Metal4', -10500, tracks['cg_drain_own'][1] + 300, -8000, tracks['cg_drain_other'][1])
+    # Both drains climb on Metal5, so they pass the gate buses alike and two levels above them
+    (y0, y1), (y2, y3) = tracks['cg_drain_own'], tracks['cg_drain_other']
+    plate(core, 'Metal3', 'Metal4', -CG_DRAIN_END, y0, 10500, y1)
+    core.rect('Metal4', 8000, y1 - 600, 10500, y1 + 1200)
+    core.vias('Via4', 8000, y1 + 500, 10500, y1 + 1200)
+    core.rect('Metal5', 8000, y1 + 500, 10500, y3)
+    plate(core, 'Metal3', 'Metal5', 8000, y2, CG_DRAIN_END, y3)
+    plate(core, 'Metal3', 'Metal5', -CG_DRAIN_END, y2, -8000, y3)
+    core.rect('Metal5', -10500, y0, -8000, y3)
+    core.rect('Metal4', -10500, y1 + 300, -8000, y1 + 1200)
+    core.vias('Via4', -10500, y1 + 500, -8000, y1 + 1200)
+    core.rect('Metal5', -10500, y0, CG_DRAIN_END + 1500, y1)
+    core.vias('Via4', CG_DRAIN_END + 150, y0 + 150, CG_DRAIN_END + 1350, y1 - 150)
 
     # Gate bias resistors of M3/M4 at the centre, g ends on the crossing, vbcg ends joined
     # The g4 end lands on a stack from the TopMetal1 strip of the crossing, above the g3 strip under it.
