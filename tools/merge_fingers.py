@@ -52,18 +52,19 @@ def schematic_names(path):
 def merge(lines, names=None):
     """Return the lines with the fingers of each MOS device joined."""
     output = []
-    used = set()
+    used = {}
     groups = OrderedDict()
     for line in lines:
         fields = line.split()
         passive = passive_key(fields) if fields and fields[0].upper().startswith("X") else None
         if passive:
-            # Take the schematic's name for a resistor or capacitor with the same nets,
-            # once: the units of a drawn array keep their extracted names
+            # Take the schematic's name for a resistor or capacitor with the same nets
+            # The further units of a drawn array take it with a count, XR1P_2 and on.
             matches = (names or {}).get(passive, [])
-            if len(matches) == 1 and matches[0] not in used:
-                used.add(matches[0])
-                output.append(" ".join([matches[0]] + fields[1:]))
+            if len(matches) == 1:
+                used[matches[0]] = used.get(matches[0], 0) + 1
+                count = used[matches[0]]
+                output.append(" ".join([matches[0] + (f"_{count}" if count > 1 else "")] + fields[1:]))
             else:
                 output.append(line)
             continue

@@ -12,9 +12,9 @@ import numpy as np
 GROUPS = [
     (r"^xdut\.xfront\.xin\.xm[12]$", "M1/M2 (CG pair)"),
     (r"^xdut\.xfront\.xin\.xm[34]$", "M3/M4 (CS pair)"),
-    (r"^xdut\.xfront\.xin\.xr1[pn]$", "R1"),
-    (r"^xdut\.xfront\.xin\.xr3[pn]$", "R3"),
-    (r"^xdut\.xfront\.xin\.xrb\d$", "input gate resistors"),
+    (r"^xdut\.xfront\.xin\.xr1[pn](_\d+)?$", "R1"),
+    (r"^xdut\.xfront\.xin\.xr3[pn](_\d+)?$", "R3"),
+    (r"^xdut\.xfront\.xin\.xrb\d(_\d+)?$", "input gate resistors"),
     (r"^xdut\.xfront\.xin\.", "input stage, other"),
     (r"^xdut\.xfront\.xlin[pn]\.", "Lin"),
     (r"^xdut\.xfront\.xl1[pn]\.", "L1"),

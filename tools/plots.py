@@ -24,7 +24,7 @@ CORE = ["lna_input", "bias"]
 DETECTOR_CURVE = "build/model/detector_curve.csv"
 DETECTOR_HEADER = ["corner", "input_dbm", "shift_mv"]
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-PIN_LAYER = (50, 2)
+TEXT_DATATYPE = 25
 LABEL_GAP = 9
 STEPS = ["sparam", "noise", "compression", "detector", "core"]
 SIMULATIONS = 2
@@ -384,9 +384,10 @@ def render_cell(gds, png, info):
     layout.read(gds)
     top = layout.top_cell()
     pins = []
-    layer = layout.find_layer(*PIN_LAYER)
-    if layer is not None:
-        for shape in top.shapes(layer).each():
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != TEXT_DATATYPE:
+            continue
+        for shape in top.shapes(index).each():
             if shape.is_text():
                 pins.append([shape.text_string, shape.text_dpos.x, shape.text_dpos.y])
     cell_box = top.dbbox()
@@ -412,7 +413,7 @@ def plot_core(plt, klayout_python, output):
         with open(info) as handle:
             data = json.load(handle)
         if not data["pins"]:
-            fail(f"{gds} has no port labels on layer {PIN_LAYER[0]}/{PIN_LAYER[1]}")
+            fail(f"{gds} has no port labels on a text layer (datatype {TEXT_DATATYPE})")
         left, bottom, right, top = data["view"]
         axes.imshow(plt.imread(png), extent=[left, right, bottom, top], interpolation="antialiased")
 

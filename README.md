@@ -56,7 +56,7 @@ blocks" marks these rows, and signoff/pending lists the undrawn blocks
 schematic as its load.
 
 The "extracted" figures come from the CI run of this tree on a clean clone
-(`bash .ci/run`, 28.5 minutes on 8 cores, SIGNOFF PASS for
+(`bash .ci/run` on 8 cores, SIGNOFF PASS for
 signoff/budlna.toml and for signoff/core.toml). The S21, NF, S11 and mu
 figures at each corner equal those of `make plots`, and the Zin and k
 figures at each corner come from `signoff sim signoff/budlna.toml
@@ -72,11 +72,11 @@ fast_cold.
 
 | Row | Limit | Bench | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst (corner) | Status |
 |---|---|---|---|---|---|---|---|
-| S21, least over 6 to 8 GHz | at least 13 dB | sparam | 11.78 dB | 10.85 dB (slow_hot) | 14.58 dB | 14.01 dB (slow_hot) | met, schematic blocks |
-| NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.66 dB | 5.29 dB (slow_hot) | 3.87 dB | 4.32 dB (slow_hot) | met, schematic blocks |
-| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -8.49 dB | -8.28 dB (slow_hot) | -10.57 dB | -10.42 dB (slow_cold) | met, schematic blocks |
-| mu, least over 0.5 to 20 GHz | above 1 | sparam | 1.51 | 1.46 (slow_hot) | 1.50 | 1.46 (slow_hot) | met, schematic blocks |
-| Input P1dB at 7 GHz | at least -22 dBm | compression | not run | not run | -19.98 dBm | -20.05 dBm (fast_cold) | met, schematic blocks |
+| S21, least over 6 to 8 GHz | at least 13 dB | sparam | 9.92 dB | 8.99 dB (slow_hot) | 14.86 dB | 14.24 dB (slow_hot) | met, schematic blocks |
+| NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.90 dB | 5.56 dB (slow_hot) | 3.89 dB | 4.44 dB (slow_hot) | met, schematic blocks |
+| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -8.40 dB | -7.81 dB (slow_cold) | -9.48 dB | -9.28 dB (slow_hot) | met, schematic blocks |
+| mu, least over 0.5 to 20 GHz | above 1 | sparam | 1.51 | 1.32 (slow_cold) | 1.50 | 1.46 (slow_hot) | met, schematic blocks |
+| Input P1dB at 7 GHz | at least -22 dBm | compression | not run | not run | -20.05 dBm | -20.11 dBm (fast_cold) | met, schematic blocks |
 | Supply power | at most 30 mW | power | not run | typical only | 29.56 mW | typical only | met, schematic blocks |
 | Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 392 mV | 309 mV (slow_hot) | met, schematic blocks |
 | Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 17.68 dB | 17.41 dB (slow_hot) | met, schematic blocks |
@@ -85,17 +85,19 @@ fast_cold.
 | Output ripple, no input | at most 2 mV | startup | not run | not run | 0.0014 mV | 0.095 mV (slow_cold) | met, schematic blocks |
 | NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.71 to 4.01 dB | | met, schematic blocks |
 | Decisions under mismatch, 10 samples | every one right | testmode | not run | | 1 in every sample | | met, schematic blocks |
-| Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 27.4 Ohm | 23.6 Ohm (slow_hot) | 21.7 Ohm | 19.8 Ohm (fast_cold) | met, schematic blocks |
-| Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.18 | 0.14 (slow_cold) | 0.33 | 0.33 (fast_cold) | met, schematic blocks |
-| Core input match (core.toml) | at most -8 dB | input_stage | -5.98 dB | -4.27 dB (slow_cold) | -9.29 dB | -9.18 dB (fast_cold) | met, schematic gain stage |
+| Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 24.9 Ohm | 21.8 Ohm (slow_hot) | 23.2 Ohm | 21.2 Ohm (fast_cold) | met, schematic blocks |
+| Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.21 | 0.17 (slow_cold) | 0.34 | 0.34 (fast_cold) | met, schematic blocks |
+| Core input match (core.toml) | at most -8 dB | input_stage | -6.36 dB | -3.98 dB (slow_cold) | -8.24 dB | -8.12 dB (slow_hot) | met, schematic gain stage |
 | Core bias start (core.toml) | 0.9 to 1.1 | bias_start | not run | | 1.000 | 1.000 at every corner | met |
 | Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.015 dB | 0.015 dB (fast_cold) | met, schematic blocks |
 | IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -11.47 dBm | -11.87 dBm (slow_cold) | missed at every corner, schematic blocks, pending |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | sequencer | | | 0, 0 (no corners) | | met |
 | Flow violations, setup and hold slack | 0, at least 0 ns | flow | | | 0, 2.005 ns, 0.093 ns (no corners) | | met |
 
-The S11 stretch goal (-10 dB) is met on the
-extracted core at every corner (worst -10.42 dB at slow_cold). The test-mode
+The S11 stretch goal (-10 dB) is missed on the redrawn core (worst
+-9.28 dB at slow_hot), where the previous layout met it. The tune that meets
+it leaves NF at slow_hot 0.03 dB under its row, so the NF margin was kept
+(s11_stretch in signoff/pending). The test-mode
 threshold is set with vdd - vth = 0.15 V, and enable settling reads 96 ns at
 typical and 100 ns at slow_cold and slow_hot against SETTLE = 16 clocks
 (160 ns). The drawn
@@ -105,11 +107,11 @@ planted faults (SIGNOFF PASS in the CI run).
 The cancelling ratio is a choice, not a miss of its row. Full cancelling of
 M1's noise (k = 1 at the gain-stage outputs) read 0.6 dB worse NF at slow_hot
 on the extracted core of the second cut, because the CS pair's own noise
-grows faster than M1's falls, so the design holds k at 0.33, and M1/M2 still
-add 0.13 to 0.18 to F - 1 (doc/noise_split.txt). S21 and NF at slow_hot were
+grows faster than M1's falls, so the design holds k at 0.34, and M1/M2 still
+add 0.11 to 0.20 to F - 1 (doc/noise_split.txt). S21 and NF at slow_hot were
 met in the fourth recorded attempt, which changed the bias of the gain stage
-and the follower rather than the signal path. S21 peaks near 6.4 GHz and
-falls by about 4.5 dB to 8 GHz at every corner (doc/plots/s21.png), so the
+and the follower rather than the signal path. S21 peaks near 6.6 GHz and
+falls by about 4.3 dB to 8 GHz at typical (doc/plots/s21.png), so the
 band edge at 8 GHz sets its least value. doc/design_review.rst and
 doc/failures.rst give the runs behind this, the attempts at the NF and S21
 rows and every design failure met. The crossing corners are in
@@ -252,21 +254,49 @@ layout rule script on layouts that the test draws.
 
 ## Drawn core
 
-layout/core.py draws lna_input and bias from their netlists with the kit's
-PCells: rows of devices over wiring channels, M1/M2 and M3/M4 as interleaved
-pairs with dummies, the capacitor and resistor pairs mirrored about the centre
-line, substrate and well ties on every row, and every port labelled on Metal4
-with the inductor pins at the edge. A size change in the netlist needs no edit
-of the script. `make layout` writes build/layout/CELL.gds, and `make extract`
+layout/core.py draws the two cells of the core with the kit's PCells, one
+device at a time, from floorplans written for these cells. It reads only the
+device sizes from the netlists, and it refuses sizes that its floorplans do
+not fit. `make layout` writes build/layout/CELL.gds, and `make extract`
 extracts both cells through layout/extract.toml (capacitance only) and joins
-each device's fingers into one instance with m (tools/merge_fingers.py), which
-simulates the same as the fingers apart and keeps the transient benches within
-the CI time. Both configurations simulate these merged netlists.
+each device's fingers into one instance with m (tools/merge_fingers.py),
+which keeps the transient benches within the CI time. Both configurations
+simulate these merged netlists.
 
-| Cell | Area | DRC | LVS | Own rule script |
+lna_input is drawn as one half cell, placed twice and mirrored about the
+centre line, with every pair of nets crossing at the centre:
+
+- M1/M2 form a cross-quad of four rows of ten islands of four fingers. Each
+  half holds a row of its own device beside its input strap and a row of the
+  other half's device above it. Each island is an active of its own. A row
+  has its gate bus on one side and its drain track on the other, and its
+  sources rise through a stack of cuts straight to the TopMetal1 strap over
+  it, so no gate and drain of one device run beside each other.
+- The input pins (inp, inn) are labelled on a TopMetal2 strap that doubles
+  the input strap from the cell edge past the islands. The strap touches the
+  top plates of CC3 and CX2 and M1's source stacks, and only TopMetal2
+  bridges the drain track.
+- M3/M4 share one continuous active with abutted end dummies, in ABBA pieces
+  of eight fingers. Their drains leave below the row, on the side opposite
+  the vss bar. The A gates rise to a Metal3 to Metal5 track, and the B gates
+  stack in place to a TopMetal1 track, so the A risers pass only under the top
+  layer. CC3 lies over the gate track that it drives.
+- R1, R3 and the gate-bias resistors are equal rppd units with shorted end
+  dummies. The L1 and L3 pins (cgp/cgn, csp/csn) sit at the cell edge on
+  their drain tracks.
+
+bias places its devices in rows by function: the constant-gm pair (1 : 4)
+and its cascodes as one common-centroid row, the pcore mirror family as one
+interleaved array in two rows (the second turned about its centre), each
+servo's input pair in ABBA pieces with its loads centred above it, the
+replicas beside the mirrors that they copy, and the resistor strings with
+end dummies. Each row drops its pins onto the tracks of its own channel, and
+spines in fixed places join the channels.
+
+| Cell | Size | DRC | LVS | Own rule script |
 |---|---|---|---|---|
-| lna_input | 39566 um2 | clean (kit's KLayout deck, one thread) | match | no violation |
-| bias | 117536 um2 | clean | match | no violation |
+| lna_input | 268.9 by 132.6 um (35661 um2) | clean (kit's KLayout deck) | match | no violation |
+| bias | 249.2 by 234.2 um (58356 um2) | clean | match | no violation |
 
 `make rules` runs tools/rules.py on both layouts: every N+ area outside a
 well within 20 um of a substrate tie (LU.b), and the wide-line spacing rules
@@ -278,6 +308,8 @@ bias_startup rows and two planted faults: the start-up injector left out of
 the bias (caught by bias_startup) and the MIM plates swapped in the layout
 script (caught by LVS).
 
+### Wiring budget
+
 `make wiring` prints the wiring budget of the RF nets of lna_input
 (tools/wiring.py). The capacitance of a net is the sum of the extracted
 capacitors on it, and its neighbours above 2 fF are listed. The resistance
@@ -286,15 +318,47 @@ resistances (its interconnect description, sg13g2_typ.itf), from the net's
 label to the device terminals that the net feeds. Nets without a label (g1
 to g4) start at the bottom plate of their coupling capacitor. The terminals
 of one device are shorted, because the merged netlist simulates its fingers
-as one instance, and the figure to all of a net's devices is given with the
-figure to each. The gate poly between contact and channel is counted and
-shown apart, because Magic's RC extraction gives poly no resistance.
+as one instance. The gate poly between contact and channel is counted,
+because Magic's RC extraction gives poly no resistance. The figures below
+are the output of `make wiring` on this tree, extracted core.
+
+| Net | Wiring C (fF) | Largest neighbours (fF) | R to its terminals (Ohm) | Budget |
+|---|---|---|---|---|
+| inp / inn | 106.9 / 105.2 | vss 35.0, cgp 34.8, g1 17.2 | 0.072 / 0.072 | 0.1 Ohm met; 118 fF for inp and inn together missed (wiring_budget) |
+| cgp / cgn | 90.9 / 89.3 | vss 38.3, inp 34.8, cgn 7.1 | 2.14 / 2.13 | |
+| csp / csn | 158.9 / 157.5 | vss 99.5, csn 39.8, g3 14.2 | 0.87 / 0.87 | |
+| g1 / g2 | 70.7 / 69.6 | vss 39.2, inp 17.2, g2 3.9 | 0.57 / 0.59 | 0.3 Ohm missed (wiring_budget) |
+| g3 / g4 | 187.2 / 184.5 | vss 141.3, csp 14.2, g4 14.1 | 0.23 / 0.23 | 0.3 Ohm met |
+
+The p and n halves differ by 1.8% at most in wiring capacitance (cgp/cgn
+1.018, inp/inn 1.016, g1/g2 1.016, g3/g4 1.015, csp/csn 1.009), within the
+2% budget. The previous layout carried 121.7 and 115.2 fF on inp and inn,
+94.4 fF on cgp, 203.8 fF on csp and 184.9 fF on g3, with 10.8 Ohm on inp and
+36 to 49 Ohm on g1 to g4.
 
 `make wiring-cost` writes a copy of the merged netlist with each net's
 reduced resistance network in place (build/wiring/lna_input.wired.spice) and
 runs the sparam and noise benches at typical with it and without it. The
 wiring capacitance stays at the label's end of the resistance, which
-understates the cost.
+understates the cost. On this tree the drawn resistance costs 0.14 dB of NF
+(3.89 to 4.02 dB greatest over the band) and 0.19 dB of S21 least (14.86 to
+14.67 dB), against the 0.1 dB of NF aimed for (rf_resistance in
+signoff/pending).
+
+Magic's RC extraction gives the kit's sheet resistance on a drawn strap of
+known squares in series with a device (0.0880 Ohm a square on Metal2, a
+ratio of 1.000 to the kit's value), so it was run on this layout as well,
+with parasitics = "rc" in a copy of layout/extract.toml and the fingers
+left apart. The sparam and noise benches then read:
+
+| Corner | S21 least, C only | S21 least, RC | NF greatest, C only | NF greatest, RC |
+|---|---|---|---|---|
+| typical | 14.86 dB | 14.40 dB | 3.89 dB | 4.12 dB |
+| slow_hot | 14.24 dB | 13.70 dB | 4.44 dB | 4.68 dB |
+
+The sign-off extraction is capacitance only, so NF at slow_hot meets its row
+there and not with the wire resistance in place. This is listed under
+rf_resistance in signoff/pending.
 
 ## Repository
 
