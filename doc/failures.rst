@@ -448,3 +448,146 @@ Sequencer bench and flow
    * - a mutant that restarted the timer on a start during a run passed
      - the first start-during-run case landed outside the enabled count
      - the bench puts a start in the middle of each of the four phases
+
+RF floorplan of the input stage
+-------------------------------
+
+The redrawn input stage was first a single row of M1/M2 islands on each
+half, in ABBA order, with the gate and drain tracks of both devices above the
+row. Each row below was found with the wiring table of ``make wiring`` and with
+sparam and noise runs at typical on copies of the merged netlist with chosen
+capacitor pairs removed. The figures are from the extracted core at typical
+with the previous inductors, unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seen
+     - Cause
+     - Fix
+   * - S21 least 8.46 dB and NF greatest 8.18 dB; removing the cgp-g1 and
+       cgn-g2 capacitors alone gave 13.16 dB and 4.90 dB
+     - 205 fF from cgp to g1: gate and drain risers alternated at the finger
+       pitch for 6 to 14 um, and the drain risers ran under both 6 um gate
+       tracks
+     - one drain riser at the middle of each island and a gate riser at each
+       end (66.7 fF), then the tracks swapped so the drains come first
+       (45.6 fF, S21 12.12 dB, NF 5.63 dB)
+   * - cgp-g1 still 45.6 fF and g1-g2 83 fF
+     - with both devices in one row, the risers of one device cross the
+       other device's tracks, and every gate riser crosses the drain tracks
+     - two rows a half, each of one device, so M1 and M2 form a cross-quad;
+       each row has its gate bus on one side and its drain track on the other,
+       and its sources go straight up to the strap over it. cgp-g1 fell to
+       3.2 fF, S21 14.11 dB, NF 4.35 dB before the retune
+   * - one TopVia1 per island, XM1.s 0.53 Ohm from the pin
+     - the array kept the 0.42 um TopMetal1 enclosure inside each island's
+       Metal5 plate
+     - the strap's TopMetal1 encloses the cuts, so six TopVia1 fit in each
+       island (Metal5 enclosure 0.1 um), 0.38 Ohm
+   * - 0.17 Ohm from the inp label to the CC3 plate
+     - the label sat on a 2.5 um TopMetal1 strap, and the 1.1 Ohm TopVia2 cuts
+       along it act as a ladder with about 0.12 Ohm at its end
+     - the inputs are labelled on the TopMetal2 doubling, 0.063 Ohm
+   * - inp/inn wiring 1.056 to 1.068 p/n, and inp-cgn 6 fF against inn-cgp
+       under 2 fF
+     - the strap crossing spanned the whole strap height, so inp lay over
+       both drain crossings at the centre and inn over neither
+     - the straps cross in a band at the row's height above the drain tracks
+       (1.011)
+   * - cgp/cgn wiring 1.026 p/n
+     - the rising drain climbs on Metal4 past both gate buses of one half,
+       the falling drain on its Metal5 bridge past the other half's buses
+     - Metal4 under the falling drain's bridge above the lower track
+       (0.996)
+   * - Metal4 and Metal5 on the gate buses took g1 from 0.57 to 0.44 Ohm but
+       inp-g1 from 27.7 to 42.5 fF and NF +0.06 dB
+     - the doubled bus sits 0.25 um from each island's source stack
+     - left out; the buses are Metal2 and Metal3
+   * - inp 120 fF, 27.7 fF of it to g1 and 36 fF to cgp
+     - the source stacks reached 0.25 um from the gate bus, and the strap's
+       TopMetal1 covered the gate poly and the drain track
+     - the stacks stop 0.54 um short of the bus, and TopMetal2 alone bridges
+       the drain track (inp 106.6 fF, g1 71.2 fF)
+   * - M3/M4 gate wiring 383 fF, 152 fF of it g3-g4
+     - the A gate risers ran 0.3 um from the B risers and crossed under the
+       6 um B track
+     - B gates stack in place to a TopMetal1 track, the A risers rise to a
+       4 um Metal3 to Metal5 track, CC3 lies over its track, and the gate
+       contacts shrink to two rows with one Via1 each (g3 187 fF, g3-g4
+       14 fF)
+   * - g3/g4 branch to CN3 at 1.06 Ohm
+     - Metal3 and Metal4 left out under CC3, where the plate carries the
+       current
+     - Metal4 kept under the plate (0.37 Ohm)
+   * - the extracted netlist would not simulate ("device already exists")
+     - the resistor units of a drawn array all took the schematic name in
+       tools/merge_fingers.py
+     - the name goes to one unit, the others keep their extracted names
+   * - cgp/cgn wiring still 1.020 p/n, and NF at slow_hot 0.03 dB worse with
+       the Metal4 under the bridge
+     - the added Metal4 loaded cgn instead of unloading cgp
+     - both drains climb on Metal5 at the centre, with a short Metal4 foot on
+       each (1.018, NF at slow_hot 4.44 dB)
+   * - NF greatest at slow_hot 4.40 to 4.45 dB against 4.32 dB on the
+       previous layout, at every tune tried
+     - the band-edge NF is set by the tuning, which removing single
+       capacitor pairs moved but did not lower; the input node carries the
+       islands' extra source diffusion
+     - retuned (Lin 0.39 nH, L1 2.15 nH, L3 0.80 nH, L5 1.45 nH), with the
+       7 GHz gain held within 0.4 dB of the previous tune for P1dB and the
+       test screen
+   * - the core plot failed with "no port labels on layer 50/2"
+     - tools/plots.py read the labels from the Metal4 pin layer, where the
+       previous script put every port
+     - it reads the labels of every text layer
+   * - with the wiring resistance in place, NF at slow_hot read 4.68 dB
+       (Magic's RC extraction) and 4.02 dB at typical against 3.89 dB
+       (make wiring-cost)
+     - the sign-off extraction is capacitance only; the cost comes mostly
+       from inp/inn (0.13 dB before the TopMetal2 pins) and the drain tracks
+       (0.06 dB)
+     - listed as rf_resistance in signoff/pending
+
+Tools of the wiring budget
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seen
+     - Cause
+     - Fix
+   * - the resistance to a wide port was counted to its centre
+     - KLayout's square counting takes a polygon port as a point at its
+       centre
+     - every port is cut out of its conductor and joined to it by points
+       along the edges where they touch, and the cuts land on a port or on
+       a point of their conductor
+   * - the cost run stopped on the copy with the wiring resistance
+     - signoff sim exits 1 when a row misses its limit
+     - tools/wiring_cost.py takes the figures of a run whose only failure is
+       a missed row
+   * - build/extracted held the RC netlist after an RC trial
+     - signoff extract with parasitics = "rc" writes where the sign-off
+       extraction does
+     - make extract runs again after an RC trial
+
+Bias block floorplan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seen
+     - Cause
+     - Fix
+   * - LVS kept an end dummy of a finger block as a device of its own
+     - LVS drops a dummy only when its gate is on its strips' net, and the
+       end dummy's gate sat on the block's gate strap
+     - an end dummy off the gate net stays out of the strap and its gate is
+       tied to its outer strip
+   * - the start-up fault no longer matched the drawn bias
+     - the fault removed XMkick from the netlist but not from its row
+     - the fault's patch removes it from the row too, with an equal space so
+       the rest of the row keeps its place
