@@ -2,8 +2,9 @@ Crossing corners
 ================
 
 Each block's shortest bench was run once at the four crossings of the
-specification's ranges with `make crossings` on the circuits of this tree,
-with the drawn core extracted. All 24 runs found their operating point and
+specification's ranges with `make crossings`, with the drawn core extracted,
+on the layout and tuning that came before the redrawn core. The runs were
+not repeated on the redrawn core. All 24 runs found their operating point and
 every row that holds at the CI corners held here too. The table gives what
 each run printed (build/crossings/crossings.txt of that run).
 

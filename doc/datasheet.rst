@@ -59,8 +59,13 @@ the OpenROAD flow.
      - ``make plots`` (tools/plots.py), which calls
        ``signoff sim signoff/budlna.toml BENCH --corner CORNER --samples 0
        -j 1 --out build/plots/BENCH_CORNER`` for each bench and corner
-     - sparam and noise at all four corners, compression at typical and
-       slow_cold
+     - sparam, noise and compression at all four corners
+   * - layout run
+     - ``make signoff`` on commit b04d31d, this layout before its last change
+       (both drains climb on Metal5 at the centre crossing, which moved NF
+       at slow_hot by +0.01 dB and S21 by 0.03 dB or less)
+     - every bench at every corner, mismatch samples of noise and testmode,
+       and the top bench at slow_hot on its own
    * - records runs
      - ``make model-detector`` and ``make model-linearity``
        (model/records.py), each of which first runs ``signoff sim
@@ -134,23 +139,23 @@ the DC. Each inductor comes in a pair, one for each half of the circuit.
      - Where
    * - Lin
      - inp to vss, inn to vss
-     - 0.395 nH
-     - 1.737 Ohm
+     - 0.39 nH
+     - 1.715 Ohm
      - core pins inp, inn
    * - L1
      - vdd to cgp, vdd to cgn
-     - 2.25 nH
-     - 9.896 Ohm
+     - 2.15 nH
+     - 9.456 Ohm
      - core pins cgp, cgn
    * - L3
      - vdd to csp, vdd to csn
-     - 0.812 nH
-     - 3.571 Ohm
+     - 0.80 nH
+     - 3.519 Ohm
      - core pins csp, csn
    * - L5
      - vdd to outp2, vdd to outn2
-     - 1.55 nH
-     - 6.817 Ohm
+     - 1.45 nH
+     - 6.377 Ohm
      - gain-stage outputs (gain stage not drawn)
    * - Lf, CG side
      - in the series feedback (capacitor, Lf, resistor) from outn2 to the M5
@@ -165,29 +170,47 @@ the DC. Each inductor comes in a pair, one for each half of the circuit.
      - 7.917 Ohm
      - gain stage (not drawn)
 
-Every port of the drawn core is labelled on Metal4 at the cell edge. The
-positions below are those of the labels in build/layout/CELL.gds, in um from
-the cell origin, with x = 0 on the centre line. lna_input measures 200.5 by
-197.3 um (39566 um2) and bias 254.0 by 462.7 um (117536 um2).
+The positions below are those of the port labels in build/layout/CELL.gds,
+in um from the cell origin, with the layer of each label. In lna_input x = 0
+is the centre line, and the RF pins sit at the cell edges. lna_input measures
+268.9 by 132.6 um (35661 um2) and bias 249.2 by 234.2 um (58356 um2).
 
 .. list-table:: Pins of the drawn core
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 14 18 40 28
 
    * - Cell
-     - Left edge (x < 0), pin at y
-     - Right edge (x > 0), pin at y
+     - Pin
+     - Position (x, y) and layer
      - Connects to
    * - lna_input
-     - inp 65.0, csp 138.9, vss 149.4, cgp 158.8, vbcg 182.7, vdd 184.5
-     - inn 70.3, csn 135.2, vss 149.4, cgn 158.3, vbcg 182.7, vdd 184.5
-     - Lin at inp/inn, L3 at csp/csn, L1 at cgp/cgn, gain-stage inputs at
-       cgp/cgn and csp/csn
+     - inp, inn
+     - (-133.2, 102.6) and (133.2, 102.6), TopMetal2
+     - Lin, from the bench balun
+   * - lna_input
+     - cgp, cgn
+     - (-133.2, 98.6) and (133.2, 98.6), Metal3
+     - L1, gain-stage CG inputs
+   * - lna_input
+     - csp, csn
+     - (-133.2, 6.0) and (133.2, 6.0), Metal3
+     - L3, gain-stage CS inputs
+   * - lna_input
+     - vdd, vss, vbcg
+     - (0, 131.1), (0, 1.5) and (0, 49.9), Metal2
+     - supply, bias
    * - bias
-     - vbgain 194.4, vss 217.1, vbdet 224.0, vdd 287.6
-     - vbcg 197.0, vbsink 226.5, en 230.2, vbbuf 254.6
-     - en from the sequencer's lna_en, vbcg to lna_input, the other bias
-       lines to the gain stage, buffer and detector
+     - vss, vdd
+     - (2.5, 22.2) and (6.5, 24.7), Metal4
+     - supply
+   * - bias
+     - en
+     - (0.3, 88.3), Metal3
+     - the sequencer's lna_en
+   * - bias
+     - vbcg, vbgain, vbsink, vbbuf, vbdet
+     - (248.9, 175.0) to (248.9, 179.0) in that order, Metal3
+     - vbcg to lna_input, the others to the gain stage, buffer and detector
 
 Recommended operating conditions
 --------------------------------
@@ -306,40 +329,39 @@ settling.
      - Run
    * - Bias core current 350 to 400 ns after release from zero current, over
        its operating value (startup bench, supply up)
-     - 0.9997 (typical, worst)
-     - 0.9997
+     - 0.9994 (slow_hot)
+     - 0.9995
      -
      -
-     - CI run
+     - layout run
    * - Enable time, en rising to the detector output within 10% of its
        final level (testmode bench)
-     - 77.1 (fast_cold)
-     - 95.5
-     - 100.2 (slow_cold)
+     - 74.2 (fast_cold)
+     - 93.7
+     - 100.9 (slow_hot)
      - ns
-     - CI run
+     - layout run
    * - Disable time, en falling to the detector output within 10% of its
        final level (testmode bench)
-     - 29.4 (fast_cold)
+     - 29.7 (fast_cold)
      - 34.2
-     - 36.1 (slow_hot)
+     - 35.8 (slow_hot)
      - ns
-     - CI run
+     - layout run
    * - Output ripple with no input after start-up (startup bench)
      -
-     - 0.0014
-     - 0.095 (slow_cold, worst)
+     - 0.0034
+     - 0.090 (slow_cold, worst)
      - mV
-     - CI run
+     - layout run
 
-The README of the CI run records the startup figures at typical and at the
-worst corner only, so the table gives no other corner for them. The startup
+The start-up figures are given at typical and at the worst corner only. The startup
 bench holds the bias core at zero current with the supply up and releases it,
 which is harder than a supply ramp, because a ramp starts the loop by itself.
 In the top bench the supply ramps from 0 to vdd in 50 ns, rst_n is released at
-100 ns and start is pulsed at 120 ns. From there the whole circuit gave 17.68
-dB of gain at 7 GHz at typical and 17.41 dB at slow_hot, the least of the four
-corners, and latched pass with a count of 32 at every corner (CI run).
+100 ns and start is pulsed at 120 ns. From there the whole circuit gave 17.97
+dB of gain at 7 GHz at typical and 17.70 dB at slow_hot, the least of the four
+corners, and latched pass with a count of 32 at every corner (layout run).
 
 Electrical characteristics
 --------------------------
@@ -361,44 +383,44 @@ both bench baluns taken out.
      - Limit
      - Run
    * - S21, least over 6.0 to 8.0 GHz
-     - 14.01 (slow_hot)
-     - 14.58
-     - 15.08 (fast_cold)
+     - 14.24 (slow_hot)
+     - 14.86
+     - 15.42 (fast_cold)
      - dB
      - at least 13
      - sparam, plots run
    * - S21 at 7 GHz
-     - 17.29 (slow_hot)
-     - 17.83
-     - 18.28 (fast_cold)
+     - 17.62 (slow_hot)
+     - 18.18
+     - 18.64 (fast_cold)
      - dB
      -
      - sparam, plots run
    * - NF, greatest over 6.0 to 8.0 GHz
-     - 3.29 (fast_cold)
-     - 3.87
-     - 4.32 (slow_hot)
+     - 3.30 (fast_cold)
+     - 3.89
+     - 4.44 (slow_hot)
      - dB
      - at most 4.5
      - noise, plots run
    * - NF at 7 GHz
-     - 2.77 (fast_cold)
-     - 3.27
-     - 3.69 (slow_hot)
+     - 2.76 (fast_cold)
+     - 3.30
+     - 3.76 (slow_hot)
      - dB
      -
      - noise, plots run
    * - NF, greatest over the band, 10 mismatch samples at typical
-     - 3.71
+     - 3.64
      -
-     - 4.01
+     - 4.00
      - dB
      - at most 4.5
-     - noise, CI run
+     - noise, layout run
    * - S11, greatest over 6.0 to 8.0 GHz
-     - -10.57 (typical)
-     - -10.57
-     - -10.42 (slow_cold)
+     - -9.55 (fast_cold)
+     - -9.48
+     - -9.28 (slow_hot)
      - dB
      - at most -8
      - sparam, plots run
@@ -410,49 +432,49 @@ both bench baluns taken out.
      - above 1
      - sparam, plots run
    * - Input P1dB at 7 GHz
-     - -20.05 (fast_cold)
-     - -19.98
-     - -19.97 (slow_hot)
+     - -20.11 (fast_cold)
+     - -20.05
+     - -20.05 (typical)
      - dBm
      - at least -22
-     - compression, CI run
+     - compression, plots run
    * - Input IIP3 at 7 GHz, two tones 10 MHz apart at -30 dBm each, model
-     - -11.87 (slow_cold)
-     - -11.47
-     - -11.32 (slow_hot)
+     - -11.86 (slow_cold)
+     - -11.48
+     - -11.38 (slow_hot)
      - dBm
      - stretch, at least -10
-     - model bench, records runs
+     - model bench, layout run
    * - Input IIP3 at 7 GHz, two tones at 6.95 and 7.05 GHz at -30 dBm each
      - -11.72 (slow_cold)
      - -11.45
      - -11.37 (slow_hot)
      - dBm
      -
-     - make model-linearity, records runs
+     - make model-linearity, records runs of the previous layout
    * - Supply power, enabled, clock running, 1.2 V, 27 C, typical only
      -
-     - 29.56
+     - 29.57
      -
      - mW
      - at most 30
-     - power, CI run
+     - power, layout run
    * - Test-mode detector shift, -25 dBm at 7 GHz, enabled against disabled
-     - 309.5 (slow_hot)
-     - 391.7
-     - 499.6 (fast_cold)
+     - 323.1 (slow_hot)
+     - 410.1
+     - 518.1 (fast_cold)
      - mV
      - at least 30
-     - testmode, CI run
+     - testmode, layout run
 
-The S11 figures also meet the stretch goal of -10 dB at every corner. The
-IIP3 stretch goal is missed at every corner. The model's IIP3 is read on the
+The S11 figures miss the stretch goal of -10 dB at every corner, and so does
+IIP3. The model's IIP3 is read on the
 model with the corner's parameters, and the second IIP3 row is a transistor
 run of the signal path with the extracted core, read from the third-order
 products at 6.85 and 7.15 GHz. The
 compression bench steps the input from -34 dBm in 1 dB steps and refers the
-power to the device pins. P1dB reads -20.04 dBm at slow_cold, so the least
-figure above is that of fast_cold by 0.01 dB.
+power to the device pins. P1dB reads -20.08 dBm at slow_cold, so the least
+figure above is that of fast_cold by 0.03 dB.
 The supply power is specified at the typical corner only.
 
 .. figure:: plots/s21.png
@@ -555,12 +577,11 @@ Then run the test as follows:
 A fail means that the part did not show the required shift between enabled
 and disabled under these conditions. It does not tell you which block failed.
 The row behind this test requires a shift of at least 30 mV at every corner
-before trim, and the CI run gave 309.5 mV or more. In the testmode
-bench, every decision was right at every corner (CI run) and in each
-of 10 mismatch samples at typical (CI run), with vdd - vth = 0.15 V. The top
-bench, in which the sequencer runs the test under co-simulation, applies
-vdd - vth = 0.10 V and latched pass with a count of 32 at every corner (CI
-run).
+before trim, and the layout run gave 323.1 mV or more. In the testmode
+bench, every decision was right at every corner and in each of 10 mismatch
+samples at typical (layout run), with vdd - vth = 0.15 V. The top bench, in
+which the sequencer runs the test under co-simulation, applies vdd - vth =
+0.10 V and latched pass with a count of 32 at every corner (layout run).
 
 .. figure:: plots/detector.png
    :width: 90%
@@ -572,8 +593,9 @@ run).
    of the specification at -25 dBm.
 
 The detector curve shows how much margin the test has. On the model, the
-shift at -25 dBm is 422 mV at typical and 325 mV at slow_hot, close to the
-392 mV and 309 mV of the testmode bench on transistors, which feeds the IP
+shift at -25 dBm was 422 mV at typical and 325 mV at slow_hot on the previous
+layout (records run, not repeated on this one), against 410 mV and 323 mV of
+the testmode bench on transistors (layout run), which feeds the IP
 through a bench balun with 0.18 dB of loss. The shift levels off above about
 -20 dBm, where the detector saturates, and falls to 39 mV at -35 dBm at
 slow_hot.
@@ -607,7 +629,7 @@ compares the model's gain at 7 GHz with the whole IP on transistors, with the
 extracted core, from the same source into the same load. The specification
 allows 1 dB.
 
-.. list-table:: Model against transistors at 7 GHz (model bench, CI run)
+.. list-table:: Model against transistors at 7 GHz (model bench, layout run)
    :header-rows: 1
 
    * - Corner
@@ -616,24 +638,24 @@ allows 1 dB.
      - gain_error_db
      - Model NF
    * - typical
-     - 17.84 dB
-     - 17.83 dB
+     - 18.24 dB
+     - 18.23 dB
      - 0.015
-     - 3.32 dB
+     - 3.34 dB
    * - slow_cold
-     - 18.07 dB
-     - 18.06 dB
-     - 0.012
-     - 2.83 dB
-   * - slow_hot
-     - 17.30 dB
-     - 17.29 dB
+     - 18.47 dB
+     - 18.46 dB
      - 0.013
-     - 3.74 dB
+     - 2.89 dB
+   * - slow_hot
+     - 17.68 dB
+     - 17.67 dB
+     - 0.013
+     - 3.81 dB
    * - fast_cold
-     - 18.30 dB
-     - 18.28 dB
-     - 0.015
+     - 18.70 dB
+     - 18.68 dB
+     - 0.014
      - 2.80 dB
 
 The model's noise is sized from a .noise run of the signal path with no
@@ -702,20 +724,19 @@ Rows not met
 ------------
 
 Every row of the specification is met at the four CI corners with the core
-extracted (CI run), and at the four crossings below. The stretch goals are
-printed and gate no release. The S11 stretch goal (-10 dB) is met at every CI
-corner and missed at fast_hot_bcs (-9.89 dB). The IIP3 stretch goal (at least
--10 dBm on the model) is missed at every corner, by 1.3 to 1.9 dB, because the
-retuned chain has about 1.5 dB more gain at 7 GHz than the second cut (see
-Electrical characteristics).
+extracted (plots and layout runs). The stretch goals are printed and gate no
+release. The S11 stretch goal (-10 dB) is missed at every corner (-9.28 dB
+at slow_hot), and the IIP3 stretch goal (at least -10 dBm on the model) by
+1.4 to 1.9 dB, because the chain has about 1.5 dB more gain at 7 GHz than
+the second cut (see Electrical characteristics).
 
 The specification's supply, temperature and passive ranges also allow
-corners beyond the four above. These were run once outside CI
-(doc/crossings.rst), and every row held there: S21 reads 14.06 dB or more,
-NF 4.19 dB or less and P1dB -20.50 dBm or more.
+corners beyond the four above. These were run once outside CI on the
+previous layout (doc/crossings.rst), where every row held, and were not
+repeated on this one.
 
 The input stage cancels the noise of M1/M2 only in part, by choice. The
-cancelling ratio reads about 0.33 at the gain-stage outputs, because full
+cancelling ratio reads about 0.34 at the gain-stage outputs, because full
 cancelling read 0.6 dB worse NF at slow_hot on the extracted core of the
 second cut.
 

@@ -39,7 +39,7 @@ Faults of the first review
      - Lin of 2 nH resonated the 1 pF input node far below the band, so S11
        missed -8 dB at 8 GHz.
      - serious
-     - Lin is 0.375 nH, chosen on the extracted input node (1.8 pF a
+     - Lin is 0.39 nH, chosen on the extracted input node (1.8 pF a
        side). M3/M4 have their own coupling capacitors, so Cx drives only
        M1/M2.
      - s11 row (sparam); operating_zin row (input_stage); input_match row
@@ -453,8 +453,13 @@ and E3 were then fixed in the bias and the retuned signal path.
      - One short script for the two cells: an RF floorplan mirrored about
        the centre line, common-centroid pairs on continuous active with
        abutted dummies, unit rppd arrays and the bias pairs by function (P5).
-     - open, layout_script in signoff/pending; the core configuration holds
-       the present layout (DRC, LVS, input_match, bias_startup)
+     - layout/core.py draws lna_input as a mirrored cross-quad of
+       single-device M1/M2 rows and M3/M4 on one active in ABBA pieces, and
+       bias in rows by function (README, Drawn core); make wiring gives
+       106.9 and 105.2 fF on inp and inn against the 118 fF for both that
+       halving asks, open as wiring_budget in signoff/pending; p/n within
+       1.8% on every RF net; DRC, LVS, input_match and bias_startup in the
+       core configuration
    * - E5
      - The series resistance of the RF nets is not simulated, because the
        extraction is capacitance only. In a scratch run on the extracted
@@ -464,7 +469,11 @@ and E3 were then fixed in the bias and the retuned signal path.
      - Wide straps on the input node, the input pins on the devices and
        capacitor plates, a resistance budget per RF net from the drawn
        shapes (P3), and a bench run with those resistances in place.
-     - open, rf_resistance in signoff/pending
+     - make wiring (0.072 Ohm on inp and inn, 0.23 Ohm on g3/g4, 0.57 and
+       0.59 Ohm on g1/g2) and make wiring-cost (0.14 dB of NF at typical);
+       Magic's RC extraction, right on a known-answer strap, reads NF 4.68 dB
+       at slow_hot; open as rf_resistance and wiring_budget in
+       signoff/pending
    * - E6
      - The merged-finger netlist was said to simulate the same as the
        fingers apart, but no test simulated both.
@@ -587,7 +596,9 @@ fixed in the plan.
      - serious
      - 0.1 Ohm or less on inp/inn and 0.3 Ohm or less on g1 to g4, with the
        cost of the drawn values shown within 0.1 dB by a bench run.
-     - open with E5, rf_resistance in signoff/pending
+     - inp/inn at 0.072 Ohm and g3/g4 at 0.23 Ohm met, g1/g2 at 0.57 and
+       0.59 Ohm and the 0.1 dB cost (0.14 dB) missed; open with E5,
+       rf_resistance and wiring_budget in signoff/pending
    * - P4
      - A gm sigma under 1% from the reference needs about fifty times its
        area, about 4 mW at the input devices' density.
@@ -603,4 +614,6 @@ fixed in the plan.
      - Isolating gates tied to vss at each M1/M2 boundary, or islands of
        their own, with the added capacitance counted. M3/M4 share vss and can
        abut with even-finger pieces.
-     - open with E4, layout_script in signoff/pending
+     - M1/M2 islands of four fingers, each an active of its own, and each
+       row of one device only; the added source diffusion is in the
+       extracted netlist that every row simulates

@@ -55,12 +55,17 @@ blocks" marks these rows, and signoff/pending lists the undrawn blocks
 (schematic_blocks). The core's input match is simulated with the gain stage's
 schematic as its load.
 
-The "extracted" figures come from the CI run of this tree on a clean clone
-(`bash .ci/run` on 8 cores, SIGNOFF PASS for
-signoff/budlna.toml and for signoff/core.toml). The S21, NF, S11 and mu
+The "extracted" figures of S21, NF, S11, mu, P1dB, Zin, k and the core
+input match come from `signoff sim signoff/budlna.toml BENCH --corner
+CORNER` on this tree, which the CI run repeats. The test-mode, whole-circuit,
+start-up, mismatch, power and model figures come from `make signoff` on
+commit b04d31d, this layout before its last change (both drains climb on
+Metal5 at the centre crossing, which moved NF at slow_hot by +0.01 dB), and
+the top bench at slow_hot was run on its own there, because it timed out in
+that run while other simulations loaded the machine. The S21, NF, S11 and mu
 figures at each corner equal those of `make plots`, and the Zin and k
 figures at each corner come from `signoff sim signoff/budlna.toml
-input_stage --corner CORNER` on the same tree. Power stands 0.44 mW under its
+input_stage --corner CORNER` on the same tree. Power stands 0.43 mW under its
 limit, so a current added anywhere must be taken from elsewhere.
 The "schematic" figures come from
 `signoff sim signoff/budlna.toml BENCH --corner CORNER --schematic` on the same
@@ -77,20 +82,20 @@ fast_cold.
 | S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -8.40 dB | -7.81 dB (slow_cold) | -9.48 dB | -9.28 dB (slow_hot) | met, schematic blocks |
 | mu, least over 0.5 to 20 GHz | above 1 | sparam | 1.51 | 1.32 (slow_cold) | 1.50 | 1.46 (slow_hot) | met, schematic blocks |
 | Input P1dB at 7 GHz | at least -22 dBm | compression | not run | not run | -20.05 dBm | -20.11 dBm (fast_cold) | met, schematic blocks |
-| Supply power | at most 30 mW | power | not run | typical only | 29.56 mW | typical only | met, schematic blocks |
-| Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 392 mV | 309 mV (slow_hot) | met, schematic blocks |
-| Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 17.68 dB | 17.41 dB (slow_hot) | met, schematic blocks |
+| Supply power | at most 30 mW | power | not run | typical only | 29.57 mW | typical only | met, schematic blocks |
+| Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 410 mV | 323 mV (slow_hot) | met, schematic blocks |
+| Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 17.97 dB | 17.70 dB (slow_hot) | met, schematic blocks |
 | Built-in test passes | pass latched | top | not run | not run | pass, count 32 | pass, count 32 at every corner | met, schematic blocks |
-| Bias current after start from zero | 0.9 to 1.1 | startup | not run | not run | 0.9997 | 0.9997 (typical) | met, schematic blocks |
-| Output ripple, no input | at most 2 mV | startup | not run | not run | 0.0014 mV | 0.095 mV (slow_cold) | met, schematic blocks |
-| NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.71 to 4.01 dB | | met, schematic blocks |
+| Bias current after start from zero | 0.9 to 1.1 | startup | not run | not run | 0.9995 | 0.9994 (slow_hot) | met, schematic blocks |
+| Output ripple, no input | at most 2 mV | startup | not run | not run | 0.0034 mV | 0.090 mV (slow_cold) | met, schematic blocks |
+| NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.64 to 4.00 dB | | met, schematic blocks |
 | Decisions under mismatch, 10 samples | every one right | testmode | not run | | 1 in every sample | | met, schematic blocks |
 | Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 24.9 Ohm | 21.8 Ohm (slow_hot) | 23.2 Ohm | 21.2 Ohm (fast_cold) | met, schematic blocks |
 | Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.21 | 0.17 (slow_cold) | 0.34 | 0.34 (fast_cold) | met, schematic blocks |
 | Core input match (core.toml) | at most -8 dB | input_stage | -6.36 dB | -3.98 dB (slow_cold) | -8.24 dB | -8.12 dB (slow_hot) | met, schematic gain stage |
 | Core bias start (core.toml) | 0.9 to 1.1 | bias_start | not run | | 1.000 | 1.000 at every corner | met |
-| Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.015 dB | 0.015 dB (fast_cold) | met, schematic blocks |
-| IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -11.47 dBm | -11.87 dBm (slow_cold) | missed at every corner, schematic blocks, pending |
+| Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.015 dB | 0.015 dB (typical) | met, schematic blocks |
+| IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -11.48 dBm | -11.86 dBm (slow_cold) | missed at every corner, schematic blocks, pending |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | sequencer | | | 0, 0 (no corners) | | met |
 | Flow violations, setup and hold slack | 0, at least 0 ns | flow | | | 0, 2.005 ns, 0.093 ns (no corners) | | met |
 
@@ -98,8 +103,8 @@ The S11 stretch goal (-10 dB) is missed on the redrawn core (worst
 -9.28 dB at slow_hot), where the previous layout met it. The tune that meets
 it leaves NF at slow_hot 0.03 dB under its row, so the NF margin was kept
 (s11_stretch in signoff/pending). The test-mode
-threshold is set with vdd - vth = 0.15 V, and enable settling reads 96 ns at
-typical and 100 ns at slow_cold and slow_hot against SETTLE = 16 clocks
+threshold is set with vdd - vth = 0.15 V, and enable settling reads 94 ns at
+typical, 100 ns at slow_cold and 101 ns at slow_hot against SETTLE = 16 clocks
 (160 ns). The drawn
 core's configuration passes DRC, LVS, extraction, its two rows and its two
 planted faults (SIGNOFF PASS in the CI run).
@@ -213,7 +218,8 @@ the end and does not fail the target, so you see every crossing in one go.
 You can pick corners and benches, for example
 `make crossings CROSSINGS=slow_cold_bcs CROSSING_BENCHES="sparam noise"`.
 Testmode sets the pace at 4.5 to 6 minutes a run, so the whole target should
-take 20 to 25 minutes.
+take 20 to 25 minutes. The last run of the target (doc/crossings.rst) was on
+the layout before the redrawn core and has not been repeated on it.
 
 ## Benches
 
