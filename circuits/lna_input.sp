@@ -1,6 +1,6 @@
 * Noise-cancelling input stage
 
-.subckt lna_input inp inn cgp cgn csp csn vbcg vdd vss
+.subckt lna_input inp inn ltap cgp cgn csp csn vbcg vdd vss
 
 * common-gate pair, capacitor cross-coupled
 * 80 fingers at the vbcg density carry 1.7 mA, so gm1 (1 + A) + gmb with Lin's loss matches 25 Ohm a side
@@ -28,6 +28,14 @@ XRB1 g1 vbcg vss rppd w=0.5u l=2.8u
 XRB2 g2 vbcg vss rppd w=0.5u l=2.8u
 XRB3 g3 vbcg vss rppd w=0.5u l=2.8u
 XRB4 g4 vbcg vss rppd w=0.5u l=2.8u
+
+* common-mode damping at the Lin centre tap
+* Both Lin return to ltap, so RCM carries the common-mode current and no differential
+* current. In common mode CN3/CN4 add to Cgd3 against the inductive L3 loads, and the
+* cross-coupled M1/M2 have almost no gm, so nothing else damps the input common mode.
+* The bias does not copy the 3.4 mV that RCM takes off the M1/M2 sources, because the
+* shared vbcg would raise the M3/M4 current with it.
+XRCM ltap vss vss rppd w=200u l=0.5u $ 1 Ohm
 
 * drain loads, in parallel with the off-core L1 and L3
 * Both tanks peak near 6.3 GHz, below the gain stage's rising response, so the chain is flat across the band
