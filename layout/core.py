@@ -335,6 +335,8 @@ GATE_REACH = 8000
 GATE_TURN = 2500
 RISER = 2000
 CS_PIECE = 8
+DAMPING_UNIT = 25000
+DAMPING_STRAP = 7000
 
 # Common-gate rows, in nm from the lower row's active
 CG_INNER = 13500
@@ -595,6 +597,32 @@ def draw_cs_half(half, devices, row, fingers, tracks):
     return edge
 
 
+# Draw RCM under the vss strap, its units in a row from the centre line outward
+# The ltap ends share a strap on every metal up to TopMetal2 along the cell's
+# bottom edge, because it carries the 3.4 mA of M1/M2 into a 1 Ohm load. From
+# the pin it adds 0.03 Ohm, and the vss band and strap add 0.12 Ohm.
+def draw_damping_half(half, devices, edge, tracks):
+    damping = devices['XRCM']
+    count = damping.w // (2 * DAMPING_UNIT)
+    if damping.w != 2 * count * DAMPING_UNIT:
+        raise ValueError(f'XRCM: w={damping.w} nm does not split into {DAMPING_UNIT} nm units on each half')
+    corners = [(-500 - number * (DAMPING_UNIT + 1000) - DAMPING_UNIT, tracks['damping'])
+               for number in range(count + 1)]
+    if corners[-1][0] - 1500 < edge:
+        raise ValueError(f'XRCM: {count} units of {DAMPING_UNIT} nm and a dummy overrun the cell edge')
+    units = rppd_units(half, DAMPING_UNIT, damping.l, corners)
+    print(f'lna_input: RCM in {2 * count} units of {microns(DAMPING_UNIT)} by {microns(damping.l)}, a dummy at each end')
+
+    # Join the vss ends in one band under the strap, the outer dummy shorted to them
+    plate(half, 'Metal1', 'Metal2', units[-1][1].left, units[0][1].bottom, 0, tracks['vss_strap'][0])
+    short_dummy(half, units[-1], -1)
+
+    # Drop the ltap ends onto their strap
+    top = units[0][0].top
+    tracks['ltap_strap'] = (top - DAMPING_STRAP, top)
+    plate(half, 'Metal1', 'TopMetal2', units[-2][0].left, top - DAMPING_STRAP, 0, top)
+
+
 # Draw one row of common-gate islands, drains down, gate bus on top, sources lifted to TopMetal1
 # The row holds one device only, so its gate and drain never cross each other.
 def draw_cg_row(half, name, islands, inner):
@@ -751,9 +779,11 @@ def draw_lna_input(core, devices):
             raise ValueError(f'{name}: the floorplan is drawn for 2 um fingers of 0.13 um, pieces of {piece} on each half')
 
     # Tracks, bottom up
+    # RCM's row is placed so that its ltap strap lies 8.3 um below the csp/csn tracks, past the
+    # 8 um side halo of Magic's extraction, which keeps ltap out of their wiring capacitance.
     row = 12500
     tracks = {
-        'vss_strap': (0, 3000), 'cs_drainA': (5000, 7000), 'cs_drainB': (9000, 11000),
+        'damping': -3130, 'vss_strap': (0, 3000), 'cs_drainA': (5000, 7000), 'cs_drainB': (9000, 11000),
         'vss_bar': (row + 3300, row + 5300), 'cs_gateB': (row + 2050, row + 3690),
         'cs_gateA': (row + 6500, row + 10500), 'coupling': row + 7100, 'gap': 11000,
     }
@@ -766,6 +796,7 @@ def draw_lna_input(core, devices):
     fingers = 2 * (1 + devices['XM3'].ng // 2 + devices['XM4'].ng // 2 + 23)
     half = Half(core, 'lna_input_half')
     edge = draw_cs_half(half, devices, row, fingers, tracks)
+    draw_damping_half(half, devices, edge, tracks)
     cg_middle = draw_cg_half(half, devices, cg_row, edge, tracks)
     for trans in (pya.Trans(), pya.Trans(pya.Trans.M90, 0, 0)):
         core.top.insert(pya.CellInstArray(half.top.cell_index(), trans))
@@ -853,6 +884,7 @@ def draw_lna_input(core, devices):
         core.label('cs' + suffix, 'Metal3', x0, tracks['cs_drainA'][0], x1, tracks['cs_drainA'][1])
     core.label('vdd', 'Metal2', -2000, tracks['vdd_strap'][0], 2000, tracks['vdd_strap'][1])
     core.label('vss', 'Metal2', -2000, tracks['vss_strap'][0], 2000, tracks['vss_strap'][1])
+    core.label('ltap', 'TopMetal2', -2000, tracks['ltap_strap'][0], 2000, tracks['ltap_strap'][1])
     core.label('vbcg', 'Metal2', -250, vbcg_low + 20000, 250, vbcg_low + 22000)
 
 
