@@ -7,11 +7,18 @@
 XM9 vdd g9 outp vss sg13_lv_nmos w=128u l=0.13u ng=64
 XM10 vdd g10 outn vss sg13_lv_nmos w=128u l=0.13u ng=64
 
-* tail current sources
+* tail current sources, driven from the opposite input
 * 42 fingers of 7.8 um carry about 2.75 mA. L = 0.26u halves the current lost to DIBL when the
 * outputs sit low at 1.08 V, and the vbsink servo holds its replica at the output's VDS.
-XM11 outp vbtail vss vss sg13_lv_nmos w=327.6u l=0.26u ng=42
-XM12 outn vbtail vss vss sg13_lv_nmos w=327.6u l=0.26u ng=42
+* Each tail takes part of the opposite gain-stage output on its gate, so it sinks more as its
+* own output falls. The follower then reaches past its bias current into the 50 Ohm load,
+* which set the compression point while the tails were fixed.
+XM11 outp g11 vss vss sg13_lv_nmos w=327.6u l=0.26u ng=42
+XM12 outn g12 vss vss sg13_lv_nmos w=327.6u l=0.26u ng=42
+XCC11 outn2 g11 cap_cmim w=11u l=11u $ 0.18 pF against the 0.64 pF gate of M11 puts about a fifth of outn2 on it
+XCC12 outp2 g12 cap_cmim w=11u l=11u
+XRB11 g11 vbtail vss rppd w=0.5u l=9.5u
+XRB12 g12 vbtail vss rppd w=0.5u l=9.5u
 
 * gate coupling and bias
 * 1.5 pF is large against the 0.12 pF of the bootstrapped gate of M9

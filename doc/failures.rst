@@ -591,3 +591,63 @@ Bias block floorplan
      - the fault removed XMkick from the netlist but not from its row
      - the fault's patch removes it from the row too, with an equal space so
        the rest of the row keeps its place
+
+Input common mode and P1dB on the schematic
+-------------------------------------------
+
+The compression bench had never run on the schematic. When it did, with the
+schematic's multi-finger devices and no wire loads, the gain at 7 GHz fell
+from 21.7 to about 10 dB within 20 ns at every corner, and the supply current
+rose from 25 to 45 mA. The input common mode was oscillating near 6.3 GHz.
+The cm_ringdown bench, which kicks both inputs with 1 mA for 20 ps behind
+the bench balun, read a growth of 0.70 per ns on that schematic at typical.
+With the estimated wire loads of circuits/lna_input.wires the same kick
+decayed at only 0.11 to 0.25 per ns (slow_cold to fast_cold), and on the
+extracted core at 0.32 to 0.48 per ns. With 1 nH and 0.1 Ohm in each of vdd
+and vss it grew on the extracted core too (0.09 per ns at typical).
+
+The differential S-parameters cannot see this mode. In common mode CN3/CN4
+join each CS gate to a drain that moves with its own, so they add to Cgd3
+instead of cancelling it, and against the inductive L3 loads this Miller
+path gives the input node a negative conductance. The cross-coupled M1/M2
+see almost no gate-source voltage in common mode, so they give no damping,
+and Lin tunes the node. Without CN3/CN4 the kick decayed at 0.53 per ns on
+the schematic without wire loads, but S11 rose to -4.2 dB and NF by 0.15 dB (extracted,
+typical), so the neutralisation stays. Both Lin now return to ltap, a 1 Ohm
+rppd to vss inside lna_input, which carries the common-mode current and no
+differential current. The kick then decays at 1.32 to 1.38 per ns on the
+schematic with its wire loads and 1.55 to 1.61 per ns extracted, and at 1.03
+per ns with the supply inductance above (typical, extracted). RCM takes
+3.4 mV off the M1/M2 sources, so Zin at 7 GHz rose from 23.2 to 24.8 Ohm and
+NF from 3.887 to 3.911 dB at typical.
+
+With the oscillation gone, P1dB on the schematic with its wire loads read
+-22.79 to -23.24 dBm against -22 dBm. The schematic's tanks sit higher than
+the extracted core's, so its gain at 7 GHz is 20.4 to 21.2 dB against about
+18 dB extracted. The fundamental at each stage output showed the input stage
+and the gain stage linear to -14 dBm, and the follower compressing once its
+load current passed the 2.75 mA of its tail. These were tried, at typical
+unless named:
+
+- A lower gain-stage load (R5 from 1 kOhm to 440 Ohm) lowered S21 evenly
+  across the band, from 14.86 to 13.19 dB at its least, so it gives no P1dB
+  without the S21 row.
+- Each tail driven by the opposite gain-stage output through 0.18 to 1.5 pF,
+  with L5 unchanged, compressed by under 1 dB up to -14 dBm, but the tail's
+  0.64 pF gate detuned the L5 tank and took 2 to 7 dB off the gain at 7 GHz
+  on the schematic.
+- A small helper device on each output, driven from the opposite side and
+  biased near threshold, held the gain within about 1 dB up to -14 dBm, but it
+  needs a bias of its own that tracks the threshold over the corners.
+- The tail driven through 0.18 pF (about a fifth of the opposite swing) with
+  L5 retuned from 1.45 to 1.05 nH keeps the band of the previous tune and
+  reaches past the tail current. P1dB reads -14.67 to -18.29 dBm on the
+  schematic and -12.17 to -15.77 dBm extracted, S21 at its least 14.36 dB at
+  slow_hot against 14.24 dB, and mu at least 1.60 against 1.46. NF at
+  slow_hot reads 4.449 dB against 4.437 dB, with RCM. This is the design now.
+
+The compression bench read its first level 1 ns after the operating point,
+where the circuit had not settled. At slow_cold that step read 0.07 dB high
+and moved P1dB by 0.3 dB against a run with 10 ns levels. The bench now
+holds the first level for 10 ns, and prints the gain's change within each
+level (gain_drift_db), which the p1db_settling rows hold under 0.05 dB.
