@@ -547,6 +547,13 @@ and E3 were then fixed in the bias and the retuned signal path.
        run.
      - this review; schematic_blocks in signoff/pending and the "met,
        schematic blocks" status of the README's results
+   * - E13
+     - On the schematic the input common mode oscillated near 6.3 GHz, as
+       CN3/CN4 add to Cgd3 in common mode.
+     - serious
+     - A 1 Ohm rppd at the Lin centre tap, and cross-driven follower tails
+       for P1dB.
+     - cm_damping and p1db rows
 
 Review of the revised plan
 --------------------------
