@@ -57,14 +57,14 @@ XRt6 t5 target vss rppd w=1u l=4.2u
 * DIBL alone.
 XRd1 vdd cg_drain vss rppd w=1u l=4.1u $ about one unit against six, so the replica carries about 6 I0
 XMcgreplica cg_drain vbcg cg_source vss sg13_lv_nmos w=24u l=0.13u ng=12 $ M1 density at 2u fingers, 24u for its offset
-XRcgloss cg_source vss vss rppd w=14u l=0.5u $ stands for Lin's series loss at the replica (1.7 Ohm times the M1 current ratio of 6.7 is 11.6 Ohm)
+XRcgloss cg_source vss vss rppd w=7u l=0.5u $ stands for Lin's loss and RCM at the replica, (1.7 + 2 x 1) Ohm times the M1 current ratio of 7.4
 
 * servo amplifier, cg_drain against target
 XMtaila taila tdiode vss vss sg13_lv_nmos w=16u l=4u ng=4 $ I0 off the long diode, so both tails match within 1%
 XMtailb tailb tdiode vss vss sg13_lv_nmos w=16u l=4u ng=4
 XMena sourcea en taila vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMenb sourceb en tailb vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRsplit sourcea sourceb vss rppd w=1u l=15u $ 4 kOhm of degeneration keeps the loop stable into the gate-bias lines
+XRsplit sourcea sourceb vss rppd w=1u l=7.5u $ 2 kOhm keeps 54 degrees of phase margin into the gate-bias lines at fast_cold
 XMina vdd cg_drain sourcea vss sg13_lv_nmos w=16u l=1u ng=8
 XMinb pull target sourceb vss sg13_lv_nmos w=16u l=1u ng=8
 XMpull pull pull vdd vdd sg13_lv_pmos w=32u l=1u ng=8 $ wide, so XMinb keeps its VDS at slow_cold
@@ -98,7 +98,7 @@ XRgd vdd gain_drain vss rppd w=1u l=5.7u $ sets the replica at 0.17 mA, 1.1 mA i
 XMgainreplica gain_drain vbgain vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ M5 density at 2u fingers
 XMgtaila gtaila tdiode vss vss sg13_lv_nmos w=16u l=4u ng=4 $ I0 off the long diode
 XMgtailb gtailb tdiode vss vss sg13_lv_nmos w=16u l=4u ng=4
-XRgsplit gtaila gtailb vss rppd w=1u l=15u $ 4 kOhm, as in the vbcg servo
+XRgsplit gtaila gtailb vss rppd w=1u l=1.5u $ 0.4 kOhm, since the light vbgain load leaves this loop over 100 degrees of margin
 XMgina vdd gain_drain gtaila vss sg13_lv_nmos w=16u l=1u ng=8
 XMginb gpull gain_target gtailb vss sg13_lv_nmos w=16u l=1u ng=8
 XMgpull gpull gpull vdd vdd sg13_lv_pmos w=32u l=1u ng=8
@@ -123,12 +123,12 @@ XMttsink tail_target ttdiode vss vss sg13_lv_nmos w=16u l=4u ng=4
 XRtt1 vdd tt1 vss rppd w=1u l=4.2u
 XRtt2 tt1 tt2 vss rppd w=1u l=4.2u
 XRtt3 tt2 tail_target vss rppd w=1u l=4.2u
-XRtd vdd tail_drain vss rppd w=1u l=8.15u $ sets the replica at 0.13 mA, 2.75 mA in M11
+XRtd vdd tail_drain vss rppd w=1u l=8.15u $ sets the replica at 0.13 mA, 2.3 mA in M11
 XMfreplica tail_drain vbbuf tail_source vss sg13_lv_nmos w=6u l=0.13u ng=3 $ three fingers of M9
 XMsinkreplica tail_source vbsink vss vss sg13_lv_nmos w=15.6u l=0.26u ng=2 $ two fingers of M11
 XMttaila ttaila tdiode vss vss sg13_lv_nmos w=16u l=4u ng=4
 XMttailb ttailb tdiode vss vss sg13_lv_nmos w=16u l=4u ng=4
-XRtsplit ttaila ttailb vss rppd w=1u l=15u
+XRtsplit ttaila ttailb vss rppd w=1u l=3.75u $ 1 kOhm, 75 degrees of margin at fast_cold
 XMtina vdd tail_drain ttaila vss sg13_lv_nmos w=16u l=1u ng=8
 XMtinb tpull tail_target ttailb vss sg13_lv_nmos w=16u l=1u ng=8
 XMtpull tpull tpull vdd vdd sg13_lv_pmos w=32u l=1u ng=8
