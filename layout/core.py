@@ -1067,10 +1067,12 @@ def draw_bias(core, devices):
           'ttailb'],
          [array('XMtdiode', units('agxsbhyddyhbsxga', tails, 'vss')),
           array('XMgtdiode', units('sdds', {'s': 'gain_target', 'd': 'gtdiode'}, 'vss'))]),
+        # The pins from XRsplit to XRdegen sit well left of their spines, so their tracks nest and each takes a
+        # line apart from its neighbours.
         ('resistors', None,
-         ['vss', 'vdd',
-          't1 t3 t5 gt1 cg_drain cg_source sourcea sourceb gain_target gain_drain gtaila gtailb degen ttailb '
-          'vgs_node', 't2 t4 target gt2 tail_drain', 'ttaila', 'tail_target', 'tt1', 'tt2'],
+         ['vss', 'vdd', 't1 t3 t5 gt1 cg_drain cg_source sourcea gain_target ttailb vgs_node',
+          't2 t4 target gt2 gain_drain tail_drain', 'sourceb degen ttaila', 'gtaila tail_target', 'gtailb tt1',
+          'tt2'],
          string('XRt1', 'XRt2', 'XRt3', 'XRt4', 'XRt5', 'XRt6', 'XRd1') +
          [resistor_column(core, devices['XRcgloss'])] + resistors('XRsplit') +
          string('XRgt1', 'XRgt2', 'XRgt3', 'XRgd') + resistors('XRgsplit', 'XRdegen') +
