@@ -651,3 +651,50 @@ where the circuit had not settled. At slow_cold that step read 0.07 dB high
 and moved P1dB by 0.3 dB against a run with 10 ns levels. The bench now
 holds the first level for 10 ns, and prints the gain's change within each
 level (gain_drift_db), which the p1db_settling rows hold under 0.05 dB.
+
+Bias current at the high supply
+-------------------------------
+
+NF read 4.53 dB at ss devices, wcs passives, 1.32 V and 85 C against 4.5 dB
+(nf_supply_temperature row, extracted core), and 4.45 dB with typical
+devices there. The gm bench on the schematic showed every stage carrying
+less current at 1.32 V than at 1.08 V: M3 3.8% less at slow process and 85 C,
+and 2.6 to 3.2% less at the other corners. The noise split moved with it at
+6 GHz, where the band's NF is greatest at 1.32 V (M3/M4 +0.030, gain stage
++0.032 and M1/M2 +0.013 in F - 1).
+
+The operating points of the vbcg servo (schematic, ss, 85 C) gave two causes:
+
+- The servo's tails carried 6.5% more current at 1.32 V, because their VDS
+  follows the input common mode and so the supply. The output mirror holds
+  XMinb at the feed current, so the extra current had to leave through XMina,
+  and the 4 kOhm between the tails turned that into an input offset that
+  moved by 16 mV (cg_drain against target). XMinb also sits in triode, at
+  0.15 V of VDS, which added to the offset.
+- The replica sits 0.27 V lower in VDS than M1/M3, where the short-channel
+  DIBL of sg13_lv is steeper. A 24 um device at vbcg gains 14.8% from 0.80 to
+  1.04 V of VDS against 11.7% from 1.06 to 1.30 V, so the servo holds the
+  replica while M1/M3 lose about 2.2%.
+
+These were tried on the schematic (change of the M3 current from 1.08 to
+1.32 V at ss, 85 C):
+
+- 0.4 kOhm between the tails of every servo: -1.2%, but the vbcg loop's
+  phase margin fell from 75 to 33 degrees at fast_cold (loop gain by
+  injection at the replica gate).
+- Half the replica and target drops, with 0.4 or 4 kOhm between the tails:
+  -8.7 to -12.3%, because XMinb went further into triode.
+- Tails four times longer and wider, pull mirrors three to six times wider,
+  a second diode load on XMina, and shorter target sinks: -3.0 to -7.5%.
+
+The degeneration now follows each loop's phase margin: 2 kOhm in the vbcg
+servo (54 degrees at fast_cold), 1 kOhm in the vbsink servo (75 degrees) and
+0.4 kOhm in the vbgain servo (over 100 degrees). M1/M3 then lose 2.3% and the
+gain stage and follower about 1.2%, and NF at the failing crossing read
+4.51 dB. The rest of the margin comes from the replica's source resistor,
+which now stands for the 1 Ohm tap resistor as well as Lin's loss, so M1/M2
+regain the current that the tap took (NF 0.05 dB lower at every corner,
+0.64 mW more), and from the follower tails at 35 fingers instead of 42
+(2.3 against 2.75 mA, 1.1 mW less), which the cross-driven tails allow. A
+lower Lin (0.38 nH) improved S11 but moved the 6 GHz NF up at 1.32 V
+(4.52 dB), so Lin stays at 0.39 nH.
