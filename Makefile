@@ -45,14 +45,15 @@ clean:
 	rm -rf build
 
 # Print each device group's term of F - 1 at typical and slow_hot
-# (make noise-table NOISE_FLAGS=--schematic for the schematic of the core)
+# (make noise-table NOISE_CONFIG=signoff/schematic.toml for the schematic with its wire loads)
 NOISE_CORNERS ?= typical slow_hot
-NOISE_FLAGS ?=
-noise-table: cosim extract
+NOISE_CONFIG ?= signoff/budlna.toml
+NOISE_RUNS = build/signoff/$(basename $(notdir $(NOISE_CONFIG))).sim.noise/spec/noise
+noise-table: cosim extract schematic
 	@for corner in $(NOISE_CORNERS); do \
-	  echo "== terms of F - 1 at $$corner ($(if $(NOISE_FLAGS),schematic,extracted core))"; \
-	  $(SIGNOFF) sim signoff/budlna.toml noise --corner $$corner $(NOISE_FLAGS) | head -n 1 || exit 1; \
-	  python3 tools/noise_table.py build/signoff/budlna.sim.noise/spec/noise/$$corner/noise_split.raw || exit 1; \
+	  echo "== terms of F - 1 at $$corner ($(if $(findstring schematic,$(NOISE_CONFIG)),schematic with estimated wire loads,extracted core))"; \
+	  $(SIGNOFF) sim $(NOISE_CONFIG) noise --corner $$corner --samples 0 | head -n 1 || exit 1; \
+	  python3 tools/noise_table.py $(NOISE_RUNS)/$$corner/noise_split.raw || exit 1; \
 	done
 
 # Check the drawn core against the latch-up and wide-metal spacing rules
