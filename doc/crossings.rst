@@ -3,10 +3,10 @@ Crossing corners
 
 Each block's shortest bench was run once at the four crossings of the
 specification's ranges with `make crossings`, with the drawn core extracted,
-on the layout and tuning that came before the redrawn core. The runs were
-not repeated on the redrawn core. All 24 runs found their operating point and
-every row that holds at the CI corners held here too. The table gives what
-each run printed (build/crossings/crossings.txt of that run).
+on this tree. All 24 runs found their operating point. The core's input match
+(input_match, at most -8 dB) is missed at fast_hot_bcs and typical_bcs, and
+every other row that holds at the CI corners held here too. The table gives
+what each run printed (build/crossings/crossings.txt of that run).
 
 .. list-table::
    :header-rows: 1
@@ -17,40 +17,47 @@ each run printed (build/crossings/crossings.txt of that run).
      - typical_wcs (tt, 1.2 V, 27 C, wcs)
      - typical_bcs (tt, 1.2 V, 27 C, bcs)
    * - sparam: S21 least, S11 worst, mu least
-     - 15.67 dB, -10.48 dB, 1.55
-     - 14.09 dB, -9.89 dB, 1.50
-     - 14.06 dB, -10.49 dB, 1.47
-     - 15.09 dB, -10.38 dB, 1.53
+     - 16.40 dB, -9.55 dB, 1.73
+     - 14.71 dB, -9.10 dB, 1.70
+     - 14.83 dB, -9.37 dB, 1.66
+     - 15.48 dB, -9.49 dB, 1.73
    * - noise: NF worst
-     - 3.15 dB
-     - 4.19 dB
-     - 3.92 dB
-     - 3.82 dB
+     - 3.12 dB
+     - 4.17 dB
+     - 3.95 dB
+     - 3.79 dB
    * - input_stage: S11 worst, Zin at 7 GHz, k at 7 GHz
-     - -9.21 dB, 18.9 Ohm, 0.35
-     - -8.52 dB, 18.7 Ohm, 0.34
-     - -9.30 dB, 24.2 Ohm, 0.33
-     - -9.02 dB, 19.6 Ohm, 0.34
+     - -8.11 dB, 20.9 Ohm, 0.36
+     - -7.58 dB, 21.2 Ohm, 0.35
+     - -8.06 dB, 26.7 Ohm, 0.34
+     - -7.96 dB, 22.1 Ohm, 0.35
    * - compression: P1dB
-     - -19.07 dBm
-     - -19.38 dBm
-     - -20.50 dBm
-     - -19.35 dBm
+     - -16.31 dBm
+     - -14.76 dBm
+     - -12.12 dBm
+     - -13.20 dBm
    * - testmode: shift, decisions, settling
-     - 411 mV, right, 70 ns
-     - 237 mV, right, 78 ns
-     - 417 mV, right, 110 ns
-     - 357 mV, right, 81 ns
+     - 405 mV, right, 67 ns
+     - 228 mV, right, 75 ns
+     - 422 mV, right, 103 ns
+     - 348 mV, right, 77 ns
    * - bias_start: current ratio
      - 1.000
      - 1.000
      - 1.000
      - 1.000
 
-The noise and compression decks at slow_cold_bcs had no operating point in
-the second cut. The bias start-up sensed pcore alone and hid a zero-current
-state of the core (doc/failures.rst, "No operating point at slow_cold_bcs");
-the start-up now compares the core's NMOS current with a PMOS mirror unit.
-S21 at fast_hot_bcs, 12.90 dB in the second cut, now reads 14.09 dB with the
-bias that holds the later stages' gm at hot. The S11 stretch goal (-10 dB)
-is missed at fast_hot_bcs (-9.89 dB); stretch goals gate nothing.
+The input match of the input stage alone sits close to its row at every
+corner (-8.02 dB at slow_hot), and the bcs passives raise the constant-gm
+current by about 8%, so gm1 is high and Zin at 7 GHz low there. The tree
+before the Lin tap resistor read -7.70 dB at fast_hot_bcs and -8.12 dB at
+typical_bcs on the same bench. The vbcg replica's copy of the tap resistor
+and L5 at 1.05 nH each took about 0.1 dB of it, and the Lin of 0.385 nH that
+would win it back raises NF at ss, 1.32 V and 85 C towards its row, so both
+misses are listed as input_match_crossings in signoff/pending. The whole
+IP's S11 holds at every crossing (-9.10 dB or better).
+
+The supply and temperature crossings of the noise bench, at 1.08 and 1.32 V
+and -40 and 85 C with typical, slow and fast devices, run in CI as the
+nf_supply_temperature row of signoff/budlna.toml. The S11 stretch goal
+(-10 dB) is missed at every crossing; stretch goals gate nothing.

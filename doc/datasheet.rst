@@ -35,14 +35,15 @@ How the figures were obtained
 -----------------------------
 
 Every figure in this datasheet comes from ngspice with the PDK's models, from
-one of the runs below. In all of them the drawn core is simulated from its
-extracted layout (capacitance only, fingers of each device joined with m), and
-the blocks outside the core are simulated from their schematics. This
-combination is called "extracted" below. No figure here comes from the
-schematic of the core. Figures marked "model" come from the envelope model
-(see The model), whose parameters are taken from block runs of the same
-extracted circuit at the same corner. The logic figures come from Icarus and
-the OpenROAD flow.
+one of the runs below. In the whole-IP rows the drawn core is simulated from
+its extracted layout (capacitance only, fingers of each device joined with
+m), and the blocks outside the core are simulated from their schematics. This
+combination is called "extracted" below. Figures marked "schematic" come from
+signoff/schematic.toml, where every block is simulated from its schematic and
+the input stage carries its estimated wire loads. Figures marked "model" come
+from the envelope model (see The model), whose parameters are taken from block
+runs of the same extracted circuit at the same corner. The logic figures come
+from Icarus and the OpenROAD flow.
 
 .. list-table::
    :header-rows: 1
@@ -51,21 +52,18 @@ the OpenROAD flow.
    * - Run
      - Command
      - Benches and corners
-   * - CI run
-     - ``bash .ci/run`` on a clean clone of this tree, whose figures the
-       README records
-     - every bench at every corner, mismatch samples of noise and testmode
+   * - signoff run
+     - ``make signoff`` on this tree, which runs ``signoff run`` on
+       signoff/budlna.toml, signoff/core.toml and signoff/schematic.toml and
+       which the CI run repeats
+     - every bench at every corner, mismatch samples of noise and testmode,
+       the noise bench at the twelve supply and temperature crossings, the
+       logic bench and the flow
    * - plots run
      - ``make plots`` (tools/plots.py), which calls
        ``signoff sim signoff/budlna.toml BENCH --corner CORNER --samples 0
        -j 1 --out build/plots/BENCH_CORNER`` for each bench and corner
      - sparam, noise and compression at all four corners
-   * - layout run
-     - ``make signoff`` on commit b04d31d, this layout before its last change
-       (both drains climb on Metal5 at the centre crossing, which moved NF
-       at slow_hot by +0.01 dB and S21 by 0.03 dB or less)
-     - every bench at every corner, mismatch samples of noise and testmode,
-       and the top bench at slow_hot on its own
    * - records runs
      - ``make model-detector`` and ``make model-linearity``
        (model/records.py), each of which first runs ``signoff sim
@@ -73,11 +71,11 @@ the OpenROAD flow.
        with that corner's parameters
      - model bench, model sweeps and a two-tone transistor run at all four
        corners
-   * - logic runs
-     - ``signoff sim signoff/budlna.toml sequencer --out build/runs/sequencer``
-       and ``signoff sim signoff/budlna.toml flow --out build/runs/flow``
-     - the sequencer bench and reset test in Icarus, the OpenROAD flow at its
-       slow and fast corners
+   * - supply runs
+     - ``signoff sim signoff/budlna.toml cm_ringdown --corner CORNER`` on
+       copies of the deck with series inductance in the supply (see
+       Recommended operating conditions)
+     - cm_ringdown at all four corners
 
 Where a figure appears in more than one run, the runs agree to the printed
 digits.
@@ -94,8 +92,9 @@ Pins
      - Function
    * - inp, inn
      - in
-     - RF input, 50 Ohm differential. Both pins sit at 0 V DC, because Lin
-       connects each of them to vss.
+     - RF input, 50 Ohm differential. Both pins sit within 4 mV of 0 V DC,
+       because Lin connects each of them to the 1 Ohm common-mode resistor at
+       ltap.
    * - outp, outn
      - out
      - RF output into 100 Ohm differential. The outputs are DC-coupled
@@ -138,10 +137,10 @@ the DC. Each inductor comes in a pair, one for each half of the circuit.
      - Series R
      - Where
    * - Lin
-     - inp to vss, inn to vss
+     - inp to ltap, inn to ltap
      - 0.39 nH
      - 1.715 Ohm
-     - core pins inp, inn
+     - core pins inp, inn and ltap
    * - L1
      - vdd to cgp, vdd to cgn
      - 2.15 nH
@@ -154,8 +153,8 @@ the DC. Each inductor comes in a pair, one for each half of the circuit.
      - core pins csp, csn
    * - L5
      - vdd to outp2, vdd to outn2
-     - 1.45 nH
-     - 6.377 Ohm
+     - 1.05 nH
+     - 4.618 Ohm
      - gain-stage outputs (gain stage not drawn)
    * - Lf, CG side
      - in the series feedback (capacitor, Lf, resistor) from outn2 to the M5
@@ -173,7 +172,7 @@ the DC. Each inductor comes in a pair, one for each half of the circuit.
 The positions below are those of the port labels in build/layout/CELL.gds,
 in um from the cell origin, with the layer of each label. In lna_input x = 0
 is the centre line, and the RF pins sit at the cell edges. lna_input measures
-268.9 by 132.6 um (35661 um2) and bias 249.2 by 234.2 um (58356 um2).
+268.9 by 142.9 um (38421 um2) and bias 249.2 by 234.2 um (58356 um2).
 
 .. list-table:: Pins of the drawn core
    :header-rows: 1
@@ -195,6 +194,10 @@ is the centre line, and the RF pins sit at the cell edges. lna_input measures
      - csp, csn
      - (-133.2, 6.0) and (133.2, 6.0), Metal3
      - L3, gain-stage CS inputs
+   * - lna_input
+     - ltap
+     - (0, -6.8), TopMetal2
+     - the centre tap of both Lin
    * - lna_input
      - vdd, vss, vbcg
      - (0, 131.1), (0, 1.5) and (0, 49.9), Metal2
@@ -268,6 +271,16 @@ Recommended operating conditions
      - V
      - vth tracks vdd
 
+Every figure in this datasheet was obtained with vdd fed from an ideal source
+through 0.5 Ohm with no series inductance and vss tied directly to the bench
+ground, which stands for a supply decoupled at the IP. The IP's own 20 pF of
+cap_cmim decoupling holds vdd at RF. The input common mode stays damped with
+series inductance in the supply as well. After a 1 mA, 20 ps kick into both
+inputs (cm_ringdown bench, extracted core) it decays at 1.16 to 1.23 per ns
+with 1 nH and 0.1 Ohm in each of vdd and vss, and at 1.10 to 1.16 per ns with
+0.3 nH in vss alone, at each of the four corners (supply runs), against 1.52
+to 1.60 per ns with the bench supply.
+
 The characteristics below are given at four corners. min and max in the
 tables are the least and greatest over these four.
 
@@ -329,45 +342,45 @@ settling.
      - Run
    * - Bias core current 350 to 400 ns after release from zero current, over
        its operating value (startup bench, supply up)
-     - 0.9994 (slow_hot)
-     - 0.9995
+     - 0.9995 (slow_hot)
+     - 0.9996
      -
      -
-     - layout run
+     - signoff run
    * - Enable time, en rising to the detector output within 10% of its
        final level (testmode bench)
-     - 74.2 (fast_cold)
-     - 93.7
-     - 100.9 (slow_hot)
+     - 72.5 (fast_cold)
+     - 91.1
+     - 94.1 (slow_cold)
      - ns
-     - layout run
+     - signoff run
    * - Disable time, en falling to the detector output within 10% of its
        final level (testmode bench)
-     - 29.7 (fast_cold)
+     - 29.6 (fast_cold)
      - 34.2
-     - 35.8 (slow_hot)
+     - 35.2 (slow_hot)
      - ns
-     - layout run
+     - signoff run
    * - Output ripple with no input after start-up (startup bench)
      -
-     - 0.0034
-     - 0.090 (slow_cold, worst)
+     - 0.0041
+     - 0.011 (slow_hot, worst)
      - mV
-     - layout run
+     - signoff run
 
 The start-up figures are given at typical and at the worst corner only. The startup
 bench holds the bias core at zero current with the supply up and releases it,
 which is harder than a supply ramp, because a ramp starts the loop by itself.
 In the top bench the supply ramps from 0 to vdd in 50 ns, rst_n is released at
-100 ns and start is pulsed at 120 ns. From there the whole circuit gave 17.97
-dB of gain at 7 GHz at typical and 17.70 dB at slow_hot, the least of the four
-corners, and latched pass with a count of 32 at every corner (layout run).
+100 ns and start is pulsed at 120 ns. From there the whole circuit gave 18.97
+dB of gain at 7 GHz at typical and 18.59 dB at slow_hot, the least of the four
+corners, and latched pass with a count of 32 at every corner (signoff run).
 
 Electrical characteristics
 --------------------------
 
-All figures but the first IIP3 row, which is from the model, are extracted
-(see How the figures were obtained), referred to a
+All figures are extracted but those marked model or schematic (see How the
+figures were obtained), referred to a
 50 Ohm differential source and a 100 Ohm differential load, with the losses of
 both bench baluns taken out.
 
@@ -383,99 +396,123 @@ both bench baluns taken out.
      - Limit
      - Run
    * - S21, least over 6.0 to 8.0 GHz
-     - 14.24 (slow_hot)
-     - 14.86
-     - 15.42 (fast_cold)
+     - 14.52 (slow_hot)
+     - 15.28
+     - 15.81 (fast_cold)
      - dB
      - at least 13
-     - sparam, plots run
+     - sparam, signoff and plots runs
    * - S21 at 7 GHz
-     - 17.62 (slow_hot)
-     - 18.18
-     - 18.64 (fast_cold)
+     - 18.70 (slow_hot)
+     - 19.23
+     - 19.66 (fast_cold)
      - dB
      -
-     - sparam, plots run
+     - sparam, signoff and plots runs
    * - NF, greatest over 6.0 to 8.0 GHz
-     - 3.30 (fast_cold)
-     - 3.89
-     - 4.44 (slow_hot)
+     - 3.22 (fast_cold)
+     - 3.85
+     - 4.41 (slow_hot)
      - dB
      - at most 4.5
-     - noise, plots run
+     - noise, signoff and plots runs
+   * - NF, greatest over the band, at 1.08 and 1.32 V and -40 and 85 C with
+       typical, slow and fast devices and their passives
+     - 3.13 (ff, 1.08 V, -40 C)
+     -
+     - 4.46 (ss, 1.32 V, 85 C)
+     - dB
+     - at most 4.5
+     - noise, signoff run
    * - NF at 7 GHz
-     - 2.76 (fast_cold)
-     - 3.30
-     - 3.76 (slow_hot)
+     - 2.68 (fast_cold)
+     - 3.25
+     - 3.73 (slow_hot)
      - dB
      -
-     - noise, plots run
+     - noise, signoff and plots runs
    * - NF, greatest over the band, 10 mismatch samples at typical
-     - 3.64
+     - 3.71
      -
-     - 4.00
+     - 4.01
      - dB
      - at most 4.5
-     - noise, layout run
+     - noise, signoff run
    * - S11, greatest over 6.0 to 8.0 GHz
-     - -9.55 (fast_cold)
-     - -9.48
-     - -9.28 (slow_hot)
+     - -9.54 (typical)
+     - -9.54
+     - -9.26 (slow_cold)
      - dB
      - at most -8
-     - sparam, plots run
+     - sparam, signoff and plots runs
    * - Stability factor mu, least over 0.5 to 20 GHz
-     - 1.46 (slow_hot)
-     - 1.50
-     - 1.54 (fast_cold)
+     - 1.64 (slow_hot)
+     - 1.69
+     - 1.74 (fast_cold)
      -
      - above 1
-     - sparam, plots run
+     - sparam, signoff and plots runs
+   * - Input common-mode decay after a 1 mA, 20 ps kick into both inputs
+     - 1.52 (slow_cold, fast_cold)
+     - 1.53
+     - 1.60 (slow_hot)
+     - 1/ns
+     - at least 0.5
+     - cm_ringdown, signoff run
    * - Input P1dB at 7 GHz
-     - -20.11 (fast_cold)
-     - -20.05
-     - -20.05 (typical)
+     - -15.55 (slow_cold)
+     - -12.67
+     - -11.72 (fast_cold)
      - dBm
      - at least -22
-     - compression, plots run
+     - compression, signoff and plots runs
+   * - Input P1dB at 7 GHz, schematic
+     - -18.18 (slow_cold)
+     - -15.40
+     - -14.29 (fast_cold)
+     - dBm
+     - at least -22
+     - compression, signoff run
    * - Input IIP3 at 7 GHz, two tones 10 MHz apart at -30 dBm each, model
-     - -11.86 (slow_cold)
-     - -11.48
-     - -11.38 (slow_hot)
+     - -9.20 (slow_cold)
+     - -7.47
+     - -7.47 (typical)
      - dBm
      - stretch, at least -10
-     - model bench, layout run
+     - model bench, signoff run
    * - Input IIP3 at 7 GHz, two tones at 6.95 and 7.05 GHz at -30 dBm each
-     - -11.72 (slow_cold)
-     - -11.45
-     - -11.37 (slow_hot)
+     - -8.06 (slow_cold)
+     - -6.74
+     - -6.74 (typical)
      - dBm
      -
-     - make model-linearity, records runs of the previous layout
+     - make model-linearity, records runs
    * - Supply power, enabled, clock running, 1.2 V, 27 C, typical only
      -
-     - 29.57
+     - 29.37
      -
      - mW
      - at most 30
-     - power, layout run
+     - power, signoff run
    * - Test-mode detector shift, -25 dBm at 7 GHz, enabled against disabled
-     - 323.1 (slow_hot)
-     - 410.1
-     - 518.1 (fast_cold)
+     - 306.4 (slow_hot)
+     - 393.2
+     - 504.7 (fast_cold)
      - mV
      - at least 30
-     - testmode, layout run
+     - testmode, signoff run
 
-The S11 figures miss the stretch goal of -10 dB at every corner, and so does
-IIP3. The model's IIP3 is read on the
-model with the corner's parameters, and the second IIP3 row is a transistor
-run of the signal path with the extracted core, read from the third-order
-products at 6.85 and 7.15 GHz. The
-compression bench steps the input from -34 dBm in 1 dB steps and refers the
-power to the device pins. P1dB reads -20.08 dBm at slow_cold, so the least
-figure above is that of fast_cold by 0.03 dB.
-The supply power is specified at the typical corner only.
+The S11 figures miss the stretch goal of -10 dB at every corner. The IIP3
+stretch goal is met at every corner. The model's IIP3 is read on the model
+with the corner's parameters, and the second IIP3 row is a transistor run of
+the signal path with the extracted core, read from the third-order products
+at 6.85 and 7.15 GHz. The compression bench holds the first level, -30 dBm,
+for 10 ns, then steps the input in 1 dB steps of 3 ns, and refers the power
+to the device pins. The gain changed by no more than 0.017 dB within the
+last 2 ns of any level up to 1 dB of compression. Each follower tail is
+driven from the opposite gain-stage output, so the follower can sink more
+than its bias current into the load, which is why P1dB stands well above its
+limit. The supply power is specified at the typical corner only.
 
 .. figure:: plots/s21.png
    :width: 90%
@@ -513,7 +550,7 @@ decisions, disables the LNA, waits and counts again. While the LNA is
 enabled, the amplified tone raises the detector output above the threshold
 and every decision should be 1. While it is disabled, every decision should
 be 0. SETTLE and WINDOW are 16 clock periods each, so at 100 MHz each wait
-(160 ns) is longer than the worst enable time above (100.2 ns at slow_cold).
+(160 ns) is longer than the worst enable time above (94.1 ns at slow_cold).
 
 Apply these conditions:
 
@@ -545,9 +582,11 @@ Then run the test as follows:
 
 #. Hold rst_n low, then release it with clk running.
 #. Apply the tone and vth.
-#. Assert start (a rising edge). start is synchronised to clk, and a start
-   held high through reset does not begin a test, so give a fresh rising edge
-   after rst_n is released. A start during a running test is ignored.
+#. Assert start (a rising edge). start is synchronised to clk by a chain
+   that resets high, so a rising edge counts only after start has been
+   sampled low by a rising edge of clk after rst_n is released. Keep start
+   low for at least two clk periods after the release before you raise it
+   (the top bench waits 20 ns). A start during a running test is ignored.
 #. Wait for done. By the RTL it rises about 66 clock periods after the
    rising edge of start (about 0.66 us at 100 MHz). The top bench reads the
    result 700 ns after start.
@@ -571,17 +610,18 @@ Then run the test as follows:
      - Decisions changed within a window, so the shift is marginal against
        the threshold or the enable or disable did not settle within SETTLE.
    * - done low
-     - The test did not run or did not finish. Check clk, rst_n and the
-       start edge.
+     - The test did not run or did not finish. Check clk and rst_n, and that
+       start was low at a rising edge of clk after rst_n was released before
+       it rose (step 3).
 
 A fail means that the part did not show the required shift between enabled
 and disabled under these conditions. It does not tell you which block failed.
 The row behind this test requires a shift of at least 30 mV at every corner
-before trim, and the layout run gave 323.1 mV or more. In the testmode
+before trim, and the signoff run gave 306.4 mV or more. In the testmode
 bench, every decision was right at every corner and in each of 10 mismatch
-samples at typical (layout run), with vdd - vth = 0.15 V. The top bench, in
+samples at typical (signoff run), with vdd - vth = 0.15 V. The top bench, in
 which the sequencer runs the test under co-simulation, applies vdd - vth =
-0.10 V and latched pass with a count of 32 at every corner (layout run).
+0.10 V and latched pass with a count of 32 at every corner (signoff run).
 
 .. figure:: plots/detector.png
    :width: 90%
@@ -593,12 +633,11 @@ which the sequencer runs the test under co-simulation, applies vdd - vth =
    of the specification at -25 dBm.
 
 The detector curve shows how much margin the test has. On the model, the
-shift at -25 dBm was 422 mV at typical and 325 mV at slow_hot on the previous
-layout (records run, not repeated on this one), against 410 mV and 323 mV of
-the testmode bench on transistors (layout run), which feeds the IP
-through a bench balun with 0.18 dB of loss. The shift levels off above about
--20 dBm, where the detector saturates, and falls to 39 mV at -35 dBm at
-slow_hot.
+shift at -25 dBm is 420 mV at typical and 320 mV at slow_hot (records run),
+against 393 mV and 306 mV of the testmode bench on transistors (signoff run),
+which feeds the IP through a bench balun with 0.18 dB of loss. The shift
+levels off above about -20 dBm, where the detector saturates, and falls to
+38 mV at -35 dBm at slow_hot.
 
 The model
 ---------
@@ -629,7 +668,7 @@ compares the model's gain at 7 GHz with the whole IP on transistors, with the
 extracted core, from the same source into the same load. The specification
 allows 1 dB.
 
-.. list-table:: Model against transistors at 7 GHz (model bench, layout run)
+.. list-table:: Model against transistors at 7 GHz (model bench, signoff run)
    :header-rows: 1
 
    * - Corner
@@ -638,31 +677,31 @@ allows 1 dB.
      - gain_error_db
      - Model NF
    * - typical
-     - 18.24 dB
-     - 18.23 dB
-     - 0.015
-     - 3.34 dB
+     - 19.26 dB
+     - 19.23 dB
+     - 0.035
+     - 3.29 dB
    * - slow_cold
-     - 18.47 dB
-     - 18.46 dB
-     - 0.013
-     - 2.89 dB
+     - 19.69 dB
+     - 19.66 dB
+     - 0.033
+     - 2.85 dB
    * - slow_hot
-     - 17.68 dB
-     - 17.67 dB
-     - 0.013
-     - 3.81 dB
-   * - fast_cold
+     - 18.73 dB
      - 18.70 dB
-     - 18.68 dB
-     - 0.014
-     - 2.80 dB
+     - 0.032
+     - 3.79 dB
+   * - fast_cold
+     - 19.70 dB
+     - 19.66 dB
+     - 0.035
+     - 2.72 dB
 
 The model's noise is sized from a .noise run of the signal path with no
-bench balun, so its NF at 7 GHz is close to the 3.27 dB of the noise bench at
+bench balun, so its NF at 7 GHz is close to the 3.25 dB of the noise bench at
 typical, but it is a model figure and not the NF of the specification.
 Sweeps too long for CI run on the model as make targets. ``make model-linearity`` gives P1dB and
-IIP3 across the band at every corner (least model P1dB in band -22.43 dBm at
+IIP3 across the band at every corner (least model P1dB in band -16.95 dBm at
 slow_cold, 6.5 GHz), and ``make model-detector`` gives the detector curve
 above. Their tables are in doc/model.rst.
 
@@ -724,23 +763,24 @@ Rows not met
 ------------
 
 Every row of the specification is met at the four CI corners with the core
-extracted (plots and layout runs). The stretch goals are printed and gate no
-release. The S11 stretch goal (-10 dB) is missed at every corner (-9.28 dB
-at slow_hot), and the IIP3 stretch goal (at least -10 dBm on the model) by
-1.4 to 1.9 dB, because the chain has about 1.5 dB more gain at 7 GHz than
-the second cut (see Electrical characteristics).
+extracted, and the P1dB row on the schematic with its estimated wire loads
+(signoff run). NF also holds at the twelve crossings of supply and
+temperature with typical, slow and fast devices. The stretch goals are
+printed and gate no release. The S11 stretch goal (-10 dB) is missed at every
+corner (-9.26 dB at slow_cold), and the IIP3 stretch goal is met.
 
 The specification's supply, temperature and passive ranges also allow
-corners beyond the four above. These were run once outside CI on the
-previous layout (doc/crossings.rst), where every row held, and were not
-repeated on this one.
+corners beyond the four above. These were run once outside CI on this tree
+(doc/crossings.rst). There the input stage alone misses its own match row
+(at most -8 dB) with bcs passives: -7.58 dB at ff, 1.08 V, 85 C and -7.96 dB
+at tt, 1.2 V, 27 C. The whole IP's S11 holds at every crossing (-9.10 dB or
+better), and every other row held.
 
 The input stage cancels the noise of M1/M2 only in part, by choice. The
-cancelling ratio reads about 0.34 at the gain-stage outputs, because full
+cancelling ratio reads about 0.35 at the gain-stage outputs, because full
 cancelling read 0.6 dB worse NF at slow_hot on the extracted core of the
 second cut.
 
-S21 is not flat across the band. It peaks near 6.4 GHz and falls by about
-4.5 dB to 8 GHz at every corner, so the least S21 is at 8 GHz, and the model's
-least P1dB in band (-22.43 dBm at slow_cold, 6.5 GHz) lies at the peak,
-below the -22 dBm that the specification asks at 7 GHz.
+S21 is not flat across the band. It peaks near 6.6 GHz and falls by about
+4.0 to 5.6 dB to the band edges over the four corners, so the least S21 is
+at 6 or 8 GHz.

@@ -554,6 +554,13 @@ and E3 were then fixed in the bias and the retuned signal path.
      - A 1 Ohm rppd at the Lin centre tap, and cross-driven follower tails
        for P1dB.
      - cm_damping and p1db rows
+   * - E14
+     - At 85 C each stage lost 4% of its current from 1.08 to 1.32 V, and
+       NF read 4.53 dB at ss.
+     - serious
+     - Servo degeneration set by loop phase margin, and the replica copies
+       the tap resistor.
+     - nf_supply_temperature row
 
 Review of the revised plan
 --------------------------

@@ -644,7 +644,8 @@ unless named:
   reaches past the tail current. P1dB reads -14.67 to -18.29 dBm on the
   schematic and -12.17 to -15.77 dBm extracted, S21 at its least 14.36 dB at
   slow_hot against 14.24 dB, and mu at least 1.60 against 1.46. NF at
-  slow_hot reads 4.449 dB against 4.437 dB, with RCM. This is the design now.
+  slow_hot reads 4.449 dB against 4.437 dB, with RCM. This is the design now,
+  with the follower tails at 35 fingers since the next note.
 
 The compression bench read its first level 1 ns after the operating point,
 where the circuit had not settled. At slow_cold that step read 0.07 dB high
@@ -698,3 +699,17 @@ regain the current that the tap took (NF 0.05 dB lower at every corner,
 (2.3 against 2.75 mA, 1.1 mW less), which the cross-driven tails allow. A
 lower Lin (0.38 nH) improved S11 but moved the 6 GHz NF up at 1.32 V
 (4.52 dB), so Lin stays at 0.39 nH.
+
+Input match at the bcs crossings
+--------------------------------
+
+`make crossings` on this tree read the input stage's own match at -7.58 dB
+at fast_hot_bcs and -7.96 dB at typical_bcs, against the -8 dB of the core's
+input_match row. The tree before the Lin tap resistor read -7.70 and
+-8.12 dB on the same bench, so fast_hot_bcs was already missed there and had
+not been run. The bcs passives raise the constant-gm current by about 8%, so
+gm1 is high and Zin at 7 GHz low (21 to 22 Ohm). At typical_bcs, the vbcg
+replica's copy of the tap resistor moved the match by 0.12 dB and L5 at
+1.05 nH by 0.10 dB; a Lin of 0.385 nH won 0.13 dB back but raises NF at ss,
+1.32 V and 85 C towards 4.5 dB. Both cases are listed as
+input_match_crossings in signoff/pending.

@@ -47,81 +47,92 @@ the test-mode procedure. The envelope model is described in doc/model.rst.
 ## Results
 
 The limits are the specification's, held by `signoff run`. The drawn core
-(lna_input and bias) is extracted, and every row of the whole IP simulates it.
-signoff reports these rows as met "on the schematic", because the blocks
-outside the core (gain stage, buffer, detector, comparator and the sequencer's
-kit cells) are not drawn and stay schematic. The status "met, schematic
-blocks" marks these rows, and signoff/pending lists the undrawn blocks
-(schematic_blocks). The core's input match is simulated with the gain stage's
-schematic as its load.
+(lna_input and bias) is extracted, and every row of the whole IP in
+signoff/budlna.toml simulates it. signoff reports these rows as met "on the
+schematic", because the blocks outside the core (gain stage, buffer,
+detector, comparator and the sequencer's kit cells) are not drawn and stay
+schematic. The status "met, schematic blocks" marks these rows, and
+signoff/pending lists the undrawn blocks (schematic_blocks). The core's input
+match is simulated with the gain stage's schematic as its load.
 
-The "extracted" figures of S21, NF, S11, mu, P1dB, Zin, k and the core
-input match come from `signoff sim signoff/budlna.toml BENCH --corner
-CORNER` on this tree, which the CI run repeats. The test-mode, whole-circuit,
-start-up, mismatch, power and model figures come from `make signoff` on
-commit b04d31d, this layout before its last change (both drains climb on
-Metal5 at the centre crossing, which moved NF at slow_hot by +0.01 dB), and
-the top bench at slow_hot was run on its own there, because it timed out in
-that run while other simulations loaded the machine. The S21, NF, S11 and mu
-figures at each corner equal those of `make plots`, and the Zin and k
-figures at each corner come from `signoff sim signoff/budlna.toml
-input_stage --corner CORNER` on the same tree. Power stands 0.43 mW under its
-limit, so a current added anywhere must be taken from elsewhere.
-The "schematic" figures come from
-`signoff sim signoff/budlna.toml BENCH --corner CORNER --schematic` on the same
-circuits. The signal path is tuned on the extracted core, and the schematic
-lacks about a quarter of the input devices' gate capacitance and the wiring,
-so its tanks sit high and its figures are not those of the design. "Typical"
-is tt, 1.2 V, 27 C; "worst" is the worst of typical, slow_cold, slow_hot and
-fast_cold.
+The specification holds P1dB on the schematic. signoff/schematic.toml does
+this: every block is simulated from its schematic, and the input stage
+carries the estimated wire loads of circuits/lna_input.wires, which `make
+schematic` joins to circuits/lna_input.sp (LVS compares the netlist without
+them). The loads are the drawn core's extracted wiring, made equal on the p
+and n halves. The schematic's multi-finger devices still carry about a
+quarter less gate capacitance than the extracted fingers, so its tanks sit
+higher than the extracted core's and its gain at 7 GHz is about 2.5 dB
+higher. The input common mode is held on both views by the cm_ringdown bench
+(a 1 mA, 20 ps kick into both inputs behind the bench balun, where the inputs
+float in common mode), and the compression bench's levels by the
+p1db_settling rows.
+
+The "extracted" figures come from `make signoff` on this tree, which the CI
+run repeats, and so do the schematic P1dB and common-mode figures. The other
+"schematic" figures come from `signoff sim signoff/schematic.toml BENCH
+--corner CORNER` on the same tree. "Typical" is tt, 1.2 V, 27 C; "worst" is
+the worst of typical, slow_cold, slow_hot and fast_cold. Power stands 0.63 mW
+under its limit.
 
 | Row | Limit | Bench | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst (corner) | Status |
 |---|---|---|---|---|---|---|---|
-| S21, least over 6 to 8 GHz | at least 13 dB | sparam | 9.92 dB | 8.99 dB (slow_hot) | 14.86 dB | 14.24 dB (slow_hot) | met, schematic blocks |
-| NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.90 dB | 5.56 dB (slow_hot) | 3.89 dB | 4.44 dB (slow_hot) | met, schematic blocks |
-| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -8.40 dB | -7.81 dB (slow_cold) | -9.48 dB | -9.28 dB (slow_hot) | met, schematic blocks |
-| mu, least over 0.5 to 20 GHz | above 1 | sparam | 1.51 | 1.32 (slow_cold) | 1.50 | 1.46 (slow_hot) | met, schematic blocks |
-| Input P1dB at 7 GHz | at least -22 dBm | compression | not run | not run | -20.05 dBm | -20.11 dBm (fast_cold) | met, schematic blocks |
-| Supply power | at most 30 mW | power | not run | typical only | 29.57 mW | typical only | met, schematic blocks |
-| Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 410 mV | 323 mV (slow_hot) | met, schematic blocks |
-| Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 17.97 dB | 17.70 dB (slow_hot) | met, schematic blocks |
+| S21, least over 6 to 8 GHz | at least 13 dB | sparam | 13.77 dB | 13.08 dB (slow_hot) | 15.28 dB | 14.52 dB (slow_hot) | met, schematic blocks |
+| NF, greatest over 6 to 8 GHz | at most 4.5 dB | noise | 4.06 dB | 4.61 dB (slow_hot) | 3.85 dB | 4.41 dB (slow_hot) | met, schematic blocks |
+| NF at 1.08 and 1.32 V, -40 and 85 C, typical, slow and fast devices (own row) | at most 4.5 dB | noise | not run | | 3.13 to 4.46 dB over the twelve | 4.46 dB (ss, wcs, 1.32 V, 85 C) | met, schematic blocks |
+| S11, greatest over 6 to 8 GHz | at most -8 dB | sparam | -9.83 dB | -9.12 dB (slow_hot) | -9.54 dB | -9.26 dB (slow_cold) | met, schematic blocks |
+| mu, least over 0.5 to 20 GHz | above 1 | sparam | 1.69 | 1.64 (slow_hot) | 1.69 | 1.64 (slow_hot) | met, schematic blocks |
+| Input P1dB at 7 GHz | at least -22 dBm | compression | -15.40 dBm | -18.18 dBm (slow_cold) | -12.67 dBm | -15.55 dBm (slow_cold) | met, schematic blocks |
+| Gain change within a compression level (own row) | at most 0.05 dB | compression | 0.004 dB | 0.012 dB (fast_cold) | 0.006 dB | 0.017 dB (fast_cold) | met, schematic blocks |
+| Input common-mode decay after a kick (own row) | at least 0.5 per ns | cm_ringdown | 1.29 per ns | 1.29 per ns (fast_cold) | 1.53 per ns | 1.52 per ns (slow_cold) | met, schematic blocks |
+| Supply power | at most 30 mW | power | not run | typical only | 29.37 mW | typical only | met, schematic blocks |
+| Detector shift, -25 dBm | at least 30 mV | testmode | not run | not run | 393 mV | 306 mV (slow_hot) | met, schematic blocks |
+| Whole circuit, 7 GHz gain | at least 13 dB | top | not run | not run | 18.97 dB | 18.59 dB (slow_hot) | met, schematic blocks |
 | Built-in test passes | pass latched | top | not run | not run | pass, count 32 | pass, count 32 at every corner | met, schematic blocks |
-| Bias current after start from zero | 0.9 to 1.1 | startup | not run | not run | 0.9995 | 0.9994 (slow_hot) | met, schematic blocks |
-| Output ripple, no input | at most 2 mV | startup | not run | not run | 0.0034 mV | 0.090 mV (slow_cold) | met, schematic blocks |
-| NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.64 to 4.00 dB | | met, schematic blocks |
+| Bias current after start from zero | 0.9 to 1.1 | startup | not run | not run | 0.9996 | 0.9995 (slow_hot) | met, schematic blocks |
+| Output ripple, no input | at most 2 mV | startup | not run | not run | 0.0041 mV | 0.011 mV (slow_hot) | met, schematic blocks |
+| NF under mismatch, 10 samples | at most 4.5 dB | noise | not run | | 3.71 to 4.01 dB | | met, schematic blocks |
 | Decisions under mismatch, 10 samples | every one right | testmode | not run | | 1 in every sample | | met, schematic blocks |
-| Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 24.9 Ohm | 21.8 Ohm (slow_hot) | 23.2 Ohm | 21.2 Ohm (fast_cold) | met, schematic blocks |
-| Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.21 | 0.17 (slow_cold) | 0.34 | 0.34 (fast_cold) | met, schematic blocks |
-| Core input match (core.toml) | at most -8 dB | input_stage | -6.36 dB | -3.98 dB (slow_cold) | -8.24 dB | -8.12 dB (slow_hot) | met, schematic gain stage |
+| Zin a side at 7 GHz (own row) | 17.5 to 32.5 Ohm | input_stage | 37.4 Ohm | 42.0 Ohm (slow_hot) | 24.2 Ohm | 21.8 Ohm (fast_cold) | met, schematic blocks |
+| Cancelling ratio k at 7 GHz (own row) | 0.27 to 0.42 | input_stage | 0.29 | 0.27 (slow_hot) | 0.35 | 0.35 (fast_cold) | met, schematic blocks |
+| Core input match (core.toml) | at most -8 dB | input_stage | -8.85 dB | -8.36 dB (slow_cold) | -8.10 dB | -8.02 dB (slow_hot) | met, schematic gain stage |
 | Core bias start (core.toml) | 0.9 to 1.1 | bias_start | not run | | 1.000 | 1.000 at every corner | met |
-| Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.015 dB | 0.015 dB (typical) | met, schematic blocks |
-| IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -11.48 dBm | -11.86 dBm (slow_cold) | missed at every corner, schematic blocks, pending |
+| Model gain against transistors at 7 GHz | at most 1 dB | model | not run | | 0.035 dB | 0.035 dB (fast_cold) | met, schematic blocks |
+| IIP3 on the model (stretch) | at least -10 dBm | model | not run | | -7.47 dBm | -9.20 dBm (slow_cold) | met, schematic blocks |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | sequencer | | | 0, 0 (no corners) | | met |
 | Flow violations, setup and hold slack | 0, at least 0 ns | flow | | | 0, 2.005 ns, 0.093 ns (no corners) | | met |
 
-The S11 stretch goal (-10 dB) is missed on the redrawn core (worst
--9.28 dB at slow_hot), where the previous layout met it. The tune that meets
-it leaves NF at slow_hot 0.03 dB under its row, so the NF margin was kept
-(s11_stretch in signoff/pending). The test-mode
-threshold is set with vdd - vth = 0.15 V, and enable settling reads 94 ns at
-typical, 100 ns at slow_cold and 101 ns at slow_hot against SETTLE = 16 clocks
-(160 ns). The drawn
-core's configuration passes DRC, LVS, extraction, its two rows and its two
-planted faults (SIGNOFF PASS in the CI run).
+The Zin and k rows hold the extracted core only. On the schematic the input
+node carries less capacitance, so Zin at 7 GHz reads 33 to 42 Ohm there. The
+core input match passes by only 0.02 dB at slow_hot. The S11 stretch goal
+(-10 dB) is missed on the extracted core (worst -9.26 dB at slow_cold), where
+the layout before the redrawn core met it (s11_stretch in signoff/pending).
+The test-mode threshold is set with vdd - vth = 0.15 V, and enable settling
+reads 91 ns at typical and 94 ns at slow_cold and slow_hot against SETTLE =
+16 clocks (160 ns). The drawn core's configuration passes DRC, LVS,
+extraction, its two rows and its two planted faults, and the schematic
+configuration passes its three rows (SIGNOFF PASS for all three
+configurations in `make signoff`).
+
+Each follower tail is driven from the opposite gain-stage output through
+0.18 pF, so the follower can sink more than its bias current into the load,
+and the input P1dB stands 6.5 dB above its row on the extracted core and
+3.8 dB above it on the schematic. The input common mode is damped by a 1 Ohm
+rppd at the centre tap of the two Lin, which carries no differential current.
+The bias servos hold each stage's current within 2.3% from 1.08 to 1.32 V
+(gm bench on the schematic, slow process at 85 C).
 
 The cancelling ratio is a choice, not a miss of its row. Full cancelling of
 M1's noise (k = 1 at the gain-stage outputs) read 0.6 dB worse NF at slow_hot
 on the extracted core of the second cut, because the CS pair's own noise
-grows faster than M1's falls, so the design holds k at 0.34, and M1/M2 still
-add 0.11 to 0.20 to F - 1 (doc/noise_split.txt). S21 and NF at slow_hot were
-met in the fourth recorded attempt, which changed the bias of the gain stage
-and the follower rather than the signal path. S21 peaks near 6.6 GHz and
-falls by about 4.3 dB to 8 GHz at typical (doc/plots/s21.png), so the
-band edge at 8 GHz sets its least value. doc/design_review.rst and
-doc/failures.rst give the runs behind this, the attempts at the NF and S21
-rows and every design failure met. The crossing corners are in
-doc/crossings.rst. Everything that is not met or not built is listed, with
-its reason, in signoff/pending, which `make test` prints.
+grows faster than M1's falls, so the design holds k near 0.35, and M1/M2
+still add 0.10 to 0.20 to F - 1 (doc/noise_split.txt). S21 peaks near
+6.6 GHz and falls by about 4.5 dB to each band edge at typical
+(doc/plots/s21.png). doc/design_review.rst and doc/failures.rst give the
+runs behind this, the recorded attempts and every design failure met. The
+crossing corners are in doc/crossings.rst. Everything that is not met or not
+built is listed, with its reason, in signoff/pending, which `make test`
+prints.
 
 ## Setting up and running
 
@@ -140,7 +151,8 @@ is on the list in signoff/pending.
 | Run the main job, the whole circuit at typical | `make top` |
 | Run every test and every check | `make test` |
 | Draw and extract the core | `make extract` |
-| Print each device group's term of F - 1 at typical and slow_hot | `make noise-table` |
+| Join the input stage's schematic and its estimated wire loads for signoff/schematic.toml | `make schematic` |
+| Print each device group's term of F - 1 at typical and slow_hot, extracted (or `NOISE_CONFIG=signoff/schematic.toml` for the schematic) | `make noise-table` |
 | Check the core against LU.b and the wide-line spacing rules | `make rules` |
 | Print the wiring capacitance and resistance of the input stage's RF nets | `make wiring` |
 | Run sparam and noise at typical with the drawn wiring resistance and without | `make wiring-cost` |
@@ -165,14 +177,14 @@ one corner at a time). Each entry is gm in mS with its ratio to typical.
 
 | Corner | M1 | M3 | M5 | M7 | M9 |
 |---|---|---|---|---|---|
-| typical | 20.89 (1.000) | 55.85 (1.000) | 10.76 (1.000) | 12.91 (1.000) | 26.61 (1.000) |
-| slow_cold | 18.78 (0.899) | 50.08 (0.897) | 10.40 (0.966) | 12.48 (0.966) | 30.23 (1.136) |
-| slow_hot | 19.87 (0.951) | 53.04 (0.950) | 10.08 (0.937) | 12.09 (0.937) | 24.78 (0.931) |
-| fast_cold | 21.70 (1.038) | 58.09 (1.040) | 11.38 (1.058) | 13.65 (1.058) | 28.99 (1.089) |
-| slow_cold_bcs | 22.07 (1.056) | 59.13 (1.059) | 12.20 (1.134) | 14.64 (1.134) | 35.18 (1.322) |
-| fast_hot_bcs | 23.58 (1.129) | 63.33 (1.134) | 11.58 (1.076) | 13.89 (1.076) | 25.60 (0.962) |
-| typical_wcs | 19.47 (0.932) | 51.92 (0.930) | 9.94 (0.924) | 11.92 (0.924) | 24.51 (0.921) |
-| typical_bcs | 22.64 (1.084) | 60.71 (1.087) | 11.75 (1.092) | 14.10 (1.092) | 29.15 (1.095) |
+| typical | 21.00 (1.000) | 57.92 (1.000) | 10.98 (1.000) | 13.18 (1.000) | 23.66 (1.000) |
+| slow_cold | 18.82 (0.896) | 51.76 (0.894) | 10.53 (0.959) | 12.64 (0.959) | 26.90 (1.137) |
+| slow_hot | 19.77 (0.941) | 54.41 (0.939) | 10.10 (0.920) | 12.12 (0.920) | 21.86 (0.924) |
+| fast_cold | 22.10 (1.053) | 61.15 (1.056) | 11.89 (1.083) | 14.27 (1.083) | 26.17 (1.106) |
+| slow_cold_bcs | 22.05 (1.050) | 60.98 (1.053) | 12.28 (1.119) | 14.74 (1.119) | 31.32 (1.324) |
+| fast_hot_bcs | 23.49 (1.119) | 65.18 (1.125) | 11.65 (1.061) | 13.99 (1.061) | 22.43 (0.948) |
+| typical_wcs | 19.60 (0.933) | 53.90 (0.930) | 10.18 (0.927) | 12.22 (0.927) | 21.81 (0.922) |
+| typical_bcs | 22.71 (1.082) | 62.89 (1.086) | 11.95 (1.088) | 14.33 (1.088) | 25.88 (1.094) |
 
 The input pair follows the constant-gm current of the reference, so gm1 and
 gm3 move with the rppd corner (about -7% with wcs, +8% with bcs) and by a few
@@ -218,8 +230,10 @@ the end and does not fail the target, so you see every crossing in one go.
 You can pick corners and benches, for example
 `make crossings CROSSINGS=slow_cold_bcs CROSSING_BENCHES="sparam noise"`.
 Testmode sets the pace at 4.5 to 6 minutes a run, so the whole target should
-take 20 to 25 minutes. The last run of the target (doc/crossings.rst) was on
-the layout before the redrawn core and has not been repeated on it.
+take 20 to 25 minutes. The last run of the target (doc/crossings.rst) is on
+this tree. It misses the core's input match at fast_hot_bcs (-7.58 dB) and
+typical_bcs (-7.96 dB), which signoff/pending lists as
+input_match_crossings, and every other row held.
 
 ## Benches
 
@@ -232,23 +246,24 @@ stage.
 |---|---|---|---|
 | sparam | s21_min_db, s11_max_db, mu_min | .sp from 0.5 to 20 GHz, both baluns de-embedded by their ABCD matrices | 2 s |
 | noise | nf_max_db | .noise, source and input balun rescaled to 290 K, input balun loss and receiver noise taken out; writes the per-device split | 2 s |
-| compression | p1db_in_dbm | transient at 7 GHz, 21 steps of 1 dB from -34 dBm, power referred to the device input | 264 s |
+| compression | p1db_in_dbm, gain_drift_db | transient at 7 GHz, the first level held 10 ns, then 24 steps of 1 dB from -30 dBm held 3 ns each, power referred to the device input, and the gain's change within each level | 431 s |
+| cm_ringdown | cm_decay_per_ns, cm_ring_ghz | transient, a 1 mA, 20 ps kick into both inputs behind the input balun, decay of the input common mode between two 1 ns windows 3 ns apart | 20 s |
 | power | power_mw | transient, enabled, clock running | 50 s |
-| testmode | shift_mv, decision_ok, settle_ns | transient, -25 dBm tone, en toggled | 448 s a run |
-| startup | current_ratio, ripple_mv | bias core held at zero current and released with the supply up, against a second bias block started in its operating state | 88 s |
-| top | gain_db, bist_pass, count | whole IP from a supply ramp, en low, start through the sequencer under d_cosim | 732 s |
+| testmode | shift_mv, decision_ok, settle_ns | transient, -25 dBm tone, en toggled | 509 s a run |
+| startup | current_ratio, ripple_mv | bias core held at zero current and released with the supply up, against a second bias block started in its operating state | 75 s |
+| top | gain_db, bist_pass, count | whole IP from a supply ramp, en low, start through the sequencer under d_cosim | 697 s |
 | input_stage | s11_max_db, Zin and k figures | front end and bias: four .ac runs (input drive, M1 test current, CG and CS drain injections), read by tools/operating_point.py | 2 s |
-| bias_start (core) | current_ratio | bias block alone with its gate-bias loads, started from its zero-current state against its operating point | 7 s |
-| model | gain_error_db, iip3_dbm | seven block decks on transistors give the model's parameters, the model runs in Icarus, and a .ac run of the whole IP gives the transistor gain (model/bench.py) | 53 s |
+| bias_start (core) | current_ratio | bias block alone with its gate-bias loads, started from its zero-current state against its operating point | 11 s |
+| model | gain_error_db, iip3_dbm | seven block decks on transistors give the model's parameters, the model runs in Icarus, and a .ac run of the whole IP gives the transistor gain (model/bench.py) | 52 s |
 | sequencer (no corners) | failures, unknown_outputs | the sequencer bench around three model instances and the reset test, both in Icarus | 2 s |
 | flow (no corners) | violations, setup_slack_ns, hold_slack_ns | the kit's stock OpenROAD flow on rtl/sequencer.sv, slow and fast corners, 5% derate (rtl/flow.sh) | 93 s |
 
-The run times of the analog benches and the model come from the CI run of
-this tree, with eight runs sharing 8 cores, so a bench alone runs faster.
-Those of sequencer and flow come from single-bench runs (`signoff sim
-signoff/budlna.toml BENCH`). The whole `.ci/run` of this tree took 28.5
-minutes on 8 cores, and testmode (fourteen runs) and top (four) set the
-pace. The co-simulated sequencer can run
+The run times come from `make signoff` on this tree, with up to eight runs
+sharing 8 cores, so a bench alone runs faster. That run took 38.8 minutes on
+8 cores for the three configurations, of which signoff/budlna.toml took 28
+minutes for its rows, and testmode (fourteen runs) and top (four) set the
+pace. signoff/schematic.toml runs only compression and cm_ringdown, which
+its rows use; its sparam, noise and input_stage benches serve `signoff sim`. The co-simulated sequencer can run
 only once in a deck, so the benches that need the balun loss load
 benches/balun_loss.cir after their main analysis. The tests of tests/run check
 the noise bench on a matched 7.656 dB attenuator at 85 C, the noise table's
@@ -290,6 +305,11 @@ centre line, with every pair of nets crossing at the centre:
 - R1, R3 and the gate-bias resistors are equal rppd units with shorted end
   dummies. The L1 and L3 pins (cgp/cgn, csp/csn) sit at the cell edge on
   their drain tracks.
+- The Lin tap resistor RCM is eight rppd units of 25 by 0.5 um, four a half,
+  under the vss strap, with a shorted end dummy on each side. Their ltap ends
+  sit on a 7 um strap along the bottom edge, filled on every metal from
+  Metal1 to TopMetal2, and the ltap pin is on TopMetal2 at the centre line.
+  The strap keeps more than 8 um from the csp/csn tracks.
 
 bias places its devices in rows by function: the constant-gm pair (1 : 4)
 and its cascodes as one common-centroid row, the pcore mirror family as one
@@ -301,7 +321,7 @@ spines in fixed places join the channels.
 
 | Cell | Size | DRC | LVS | Own rule script |
 |---|---|---|---|---|
-| lna_input | 268.9 by 132.6 um (35661 um2) | clean (kit's KLayout deck) | match | no violation |
+| lna_input | 268.9 by 142.9 um (38421 um2) | clean (kit's KLayout deck) | match | no violation |
 | bias | 249.2 by 234.2 um (58356 um2) | clean | match | no violation |
 
 `make rules` runs tools/rules.py on both layouts: every N+ area outside a
@@ -332,7 +352,7 @@ are the output of `make wiring` on this tree, extracted core.
 |---|---|---|---|---|
 | inp / inn | 106.9 / 105.2 | vss 35.0, cgp 34.8, g1 17.2 | 0.072 / 0.072 | 0.1 Ohm met; 118 fF for inp and inn together missed (wiring_budget) |
 | cgp / cgn | 90.9 / 89.3 | vss 38.3, inp 34.8, cgn 7.1 | 2.14 / 2.13 | |
-| csp / csn | 158.9 / 157.5 | vss 99.5, csn 39.8, g3 14.2 | 0.87 / 0.87 | |
+| csp / csn | 158.6 / 157.1 | vss 99.0, csn 39.8, g3 14.2 | 0.87 / 0.87 | |
 | g1 / g2 | 70.7 / 69.6 | vss 39.2, inp 17.2, g2 3.9 | 0.57 / 0.59 | 0.3 Ohm missed (wiring_budget) |
 | g3 / g4 | 187.2 / 184.5 | vss 141.3, csp 14.2, g4 14.1 | 0.23 / 0.23 | 0.3 Ohm met |
 
@@ -347,15 +367,17 @@ reduced resistance network in place (build/wiring/lna_input.wired.spice) and
 runs the sparam and noise benches at typical with it and without it. The
 wiring capacitance stays at the label's end of the resistance, which
 understates the cost. On this tree the drawn resistance costs 0.14 dB of NF
-(3.89 to 4.02 dB greatest over the band) and 0.19 dB of S21 least (14.86 to
-14.67 dB), against the 0.1 dB of NF aimed for (rf_resistance in
+(3.85 to 3.98 dB greatest over the band) and 0.26 dB of S21 least (15.28 to
+15.02 dB), against the 0.1 dB of NF aimed for (rf_resistance in
 signoff/pending).
 
 Magic's RC extraction gives the kit's sheet resistance on a drawn strap of
 known squares in series with a device (0.0880 Ohm a square on Metal2, a
-ratio of 1.000 to the kit's value), so it was run on this layout as well,
-with parasitics = "rc" in a copy of layout/extract.toml and the fingers
-left apart. The sparam and noise benches then read:
+ratio of 1.000 to the kit's value), so it was run on the layout before the
+Lin tap resistor and the present bias and buffer, with parasitics = "rc" in a
+copy of layout/extract.toml and the fingers left apart. The sparam and noise
+benches then read the figures below, which have not been repeated on this
+tree:
 
 | Corner | S21 least, C only | S21 least, RC | NF greatest, C only | NF greatest, RC |
 |---|---|---|---|---|
@@ -384,13 +406,11 @@ rf_resistance in signoff/pending.
 
 | Bench | Figure | Value | Run |
 |---|---|---|---|
-| model | gain_error_db | 0.015 typical, 0.012 slow_cold, 0.013 slow_hot, 0.015 fast_cold | the CI run of this tree, the model against the whole IP with the extracted core |
-| model | iip3_dbm | -11.47 typical, -11.87 slow_cold, -11.32 slow_hot, -11.71 fast_cold (stretch -10 dBm) | same run, two tones on the model |
-| sequencer | failures, unknown_outputs | 0, 0 | `signoff sim signoff/budlna.toml sequencer` |
-| flow | violations | 0 | `signoff sim signoff/budlna.toml flow` |
-| flow | setup_slack_ns, hold_slack_ns | 2.005 ns, 0.093 ns (worst of slow and fast, 5% derate) | same run, 93 s on 2 threads |
+| model | gain_error_db | 0.035 typical, 0.033 slow_cold, 0.032 slow_hot, 0.035 fast_cold | `make signoff` on this tree, the model against the whole IP with the extracted core |
+| model | iip3_dbm | -7.47 typical, -9.20 slow_cold, -7.71 slow_hot, -8.06 fast_cold (stretch -10 dBm, met) | same run, two tones on the model |
+| sequencer | failures, unknown_outputs | 0, 0 | same run |
+| flow | violations | 0 | same run |
+| flow | setup_slack_ns, hold_slack_ns | 2.005 ns, 0.093 ns (worst of slow and fast, 5% derate) | same run, 90 s |
 
 The planted faults cs_inputs_swapped and dec_rising_edge were caught in the
-CI run of this tree (faults 2 of 2 for signoff/budlna.toml). The sequencer
-and flow figures come from the single-bench runs named in the table and
-equal those of the CI run.
+same run (faults 2 of 2 for signoff/budlna.toml).
